@@ -1,0 +1,20 @@
+culspike channel: power-up, idle tone, 300 mV burst from 15 to 45 ms, idle to 80 ms
+.param rip=0 rip_on=1 rip_cycles=1
+.include cells/culspike_channel.spice
+.include cells/encoder_core.spice
+.include benches/channel_fixture.spice
+
+* idle tone plus a burst that starts and ends at zero crossings
+vtone ins nb1 sin(0.9 10m 1k)
+vburst nb1 nb2 sin(0 290m 1k 15m)
+vstop nb2 0 sin(0 -290m 1k 45m)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(spike) v(vdd) i(vsup) i(vrefs)
+tran 500n 80m 0 2u uic
+wrdata channel.dat v(spike) v(vdd) i(vsup) i(vrefs)
+.endc
+.end

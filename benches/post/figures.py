@@ -1,0 +1,149 @@
+"""Figures of the culspike benches, from the data that each deck writes.
+
+    python3 benches/post/figures.py BENCH      (in the run folder, under signoff)
+
+jump: the threshold after one packet is fitted 30 to 300 us after ph2,
+
+    x(t) - x_base = A * exp(-(t - t_mid) / tau_fit),
+
+and V0 = A - integral(u - u_base) dt / tau_d removes the step's own leak charge.
+tau_d is the time from mid-ph2 until x has come 63% of the way back to x(16 ms).
+Spikes are rising edges of the spike net through vdd/2.
+"""
+import math
+import os
+import sys
+
+import numpy as np
+
+from measure import (MeasureError, corner_vdd, count_spikes, crossings, read_wrdata,
+                     run_folder, window_mean)
+
+STEP_AT = 8e-3
+BASE_FROM, BASE_TO = 7.5e-3, 8.0e-3
+FIT_FROM, FIT_TO = 30e-6, 300e-6
+FINAL_SPAN = 0.1e-3
+
+JUMP_COLUMNS = ("time", "v(xdut.thr)", "v(in)", "v(spike)", "v(xdut.vg)", "v(vref)",
+                "v(xdut.xcore.ph2e)")
+IDLE_COLUMNS = ("time", "v(spike)", "v(xdut.thr)", "v(in)")
+SPIKE_COLUMNS = ("time", "v(spike)")
+CHANNEL_COLUMNS = ("time", "v(spike)", "v(vdd)", "i(vsup)", "i(vrefs)")
+VREF = 0.5
+
+
+def jump_run(run, vdd):
+    """One packet of the jump bench: v0_mv, tau_ms, fit_tau_ms, vg_error_mv."""
+    t = run["time"]
+    x = run["v(xdut.thr)"]
+    u = run["v(in)"]
+    half = vdd / 2
+
+    rises = [r for r in crossings(t, run["v(spike)"], half, True) if r > STEP_AT - 0.1e-3]
+    falls = [f for f in crossings(t, run["v(spike)"], half, False) if f > STEP_AT - 0.1e-3]
+    if len(rises) != 1 or len(falls) != 1 or falls[0] < rises[0]:
+        raise MeasureError(f"the step fired {len(rises)} packets, not exactly one")
+    t_rise, t_fall = rises[0], falls[0]
+    t_mid = 0.5 * (t_rise + t_fall)
+
+    x_base = window_mean(t, x, BASE_FROM, BASE_TO)
+    u_base = window_mean(t, u, BASE_FROM, BASE_TO)
+
+    sel = (t >= t_fall + FIT_FROM) & (t <= t_fall + FIT_TO)
+    if np.count_nonzero(sel) < 5:
+        raise MeasureError("too few points in the fit window")
+    rise = x[sel] - x_base
+    if np.any(rise <= 0):
+        raise MeasureError("the threshold is not above its baseline after the packet")
+    slope, intercept = np.polyfit(t[sel] - t_mid, np.log(rise), 1)
+    if slope >= 0:
+        raise MeasureError("the threshold does not decay after the packet")
+    jump = math.exp(intercept)
+    fit_tau = -1.0 / slope
+
+    x_final = window_mean(t, x, t[-1] - FINAL_SPAN, t[-1])
+    level = x_base + jump - (1 - math.exp(-1)) * (x_base + jump - x_final)
+    after = t >= t_fall + FIT_FROM
+    downs = crossings(t[after], x[after], level, False)
+    if not downs:
+        raise MeasureError("the threshold never came 63% of the way back")
+    tau = downs[0] - t_mid
+
+    step = (t >= STEP_AT - 0.1e-3) & (t <= t_fall + FIT_FROM)
+    step_charge = float(np.trapezoid(u[step] - u_base, t[step]))
+    v0 = jump - step_charge / tau
+
+    ph2e_falls = [f for f in crossings(t, run["v(xdut.xcore.ph2e)"], half, False) if f > t_rise]
+    if not ph2e_falls:
+        raise MeasureError("ph2e never opened after the packet")
+    t_open = ph2e_falls[0]
+    vg_error = np.interp(t_open, t, run["v(xdut.vg)"]) - np.interp(t_open, t, run["v(vref)"])
+
+    return {"v0_mv": v0 * 1e3, "tau_ms": tau * 1e3, "fit_tau_ms": fit_tau * 1e3,
+            "vg_error_mv": abs(vg_error) * 1e3, "spikes": len(rises)}
+
+
+def jump(folder, vdd):
+    quiet = jump_run(read_wrdata(os.path.join(folder, "jump_quiet.dat"), JUMP_COLUMNS), vdd)
+    ripple = jump_run(read_wrdata(os.path.join(folder, "jump_ripple.dat"), JUMP_COLUMNS), vdd)
+    return {"v0_mv": quiet["v0_mv"], "tau_ms": quiet["tau_ms"],
+            "fit_tau_ms": quiet["fit_tau_ms"], "vg_error_mv": quiet["vg_error_mv"],
+            "v0_ripple_mv": ripple["v0_mv"], "vg_error_ripple_mv": ripple["vg_error_mv"]}
+
+
+def idle(folder, vdd):
+    run = read_wrdata(os.path.join(folder, "idle.dat"), IDLE_COLUMNS)
+    t = run["time"]
+    margin = window_mean(t, run["v(xdut.thr)"] - run["v(in)"], 9e-3, 10e-3)
+    return {"margin_mv": margin * 1e3,
+            "late_spikes": count_spikes(t, run["v(spike)"], vdd, 5e-3, 10e-3)}
+
+
+def ripple(folder, vdd):
+    figures = {}
+    for name, path in (("spikes", "ripple_50mv.dat"), ("spikes_200mv", "ripple_200mv.dat")):
+        run = read_wrdata(os.path.join(folder, path), SPIKE_COLUMNS)
+        figures[name] = count_spikes(run["time"], run["v(spike)"], vdd, 8e-3, 13e-3)
+    return figures
+
+
+def channel(folder, vdd):
+    run = read_wrdata(os.path.join(folder, "channel.dat"), CHANNEL_COLUMNS)
+    t, spike = run["time"], run["v(spike)"]
+    late = [count_spikes(t, spike, vdd, 60e-3, 70e-3), count_spikes(t, spike, vdd, 70e-3, 80e-3)]
+    burst = count_spikes(t, spike, vdd, 20e-3, 40e-3)
+    supply = -run["i(vsup)"]
+    power = (window_mean(t, supply * run["v(vdd)"], 20e-3, 40e-3)
+             + window_mean(t, -run["i(vrefs)"] * VREF, 20e-3, 40e-3))
+    figures = {"onset_spikes": count_spikes(t, spike, vdd, 20e-3, 30e-3),
+               "offset_spikes": max(late),
+               "offset_spikes_60_70": late[0], "offset_spikes_70_80": late[1],
+               "burst_spikes": burst, "power_uw": power * 1e6}
+    if burst:
+        extra = window_mean(t, supply, 20e-3, 40e-3) - window_mean(t, supply, 11e-3, 15e-3)
+        figures["charge_per_spike_pc"] = extra * 20e-3 / burst * 1e12
+    return figures
+
+
+def small_burst(folder, vdd):
+    run = read_wrdata(os.path.join(folder, "small_burst.dat"), SPIKE_COLUMNS)
+    return {"onset_spikes": count_spikes(run["time"], run["v(spike)"], vdd, 20e-3, 30e-3)}
+
+
+BENCHES = {"jump": jump, "idle": idle, "ripple": ripple, "channel": channel,
+           "small_burst": small_burst}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        raise MeasureError(f"usage: figures.py {{{','.join(BENCHES)}}}")
+    for name, value in BENCHES[argv[1]](run_folder(), corner_vdd()).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except MeasureError as error:
+        print(f"figures: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,213 @@
+"""Known-answer tests of the bench measurements in benches/post."""
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches", "post"))
+
+import figures  # noqa: E402
+from measure import MeasureError, count_spikes, crossings, read_wrdata  # noqa: E402
+
+VDD = 1.8
+
+
+def write(path, columns, data):
+    with open(path, "w") as f:
+        f.write(" ".join(columns) + "\n")
+        for row in np.column_stack(data):
+            f.write(" ".join(f"{v:.9e}" for v in row) + "\n")
+
+
+def pulses(t, starts, width):
+    """Rail-to-rail pulses with 10 ns edges."""
+    v = np.zeros_like(t)
+    for s in starts:
+        v += VDD * np.clip((t - s) / 10e-9, 0, 1) * np.clip((s + width + 10e-9 - t) / 10e-9, 0, 1)
+    return v
+
+
+def spike_grid(t_end, starts):
+    edges = np.concatenate([[s - 20e-9, s, s + 10e-9, s + 30e-9, s + 12e-6, s + 12e-6 + 10e-9,
+                             s + 12e-6 + 30e-9] for s in starts]) if starts else []
+    return np.unique(np.concatenate([np.linspace(0, t_end, 20001), edges]))
+
+
+# ---- jump
+
+def jump_run(v0=0.05, tau=1.15e-3, step=0.08, step_len=20e-6, spikes=(8.005e-3,),
+             vg_offset=1.5e-3):
+    """Threshold after one packet at mid-ph2, plus the step's leak charge, with a known V0."""
+    t = np.unique(np.concatenate([np.linspace(0, 16e-3, 40001),
+                                  np.linspace(7.99e-3, 8.4e-3, 20001)]))
+    base, u_base = 0.942, 0.9
+    t_rise = spikes[0]
+    t_mid = t_rise + 6e-6
+    t_fall = t_rise + 12e-6
+    u = u_base + step * ((t >= 8e-3) & (t < 8e-3 + step_len))
+    leak_rate = step / tau
+    step_part = np.where(t < 8e-3, 0.0,
+                         np.where(t < 8e-3 + step_len, leak_rate * (t - 8e-3),
+                                  leak_rate * step_len * np.exp(-(t - 8e-3 - step_len) / tau)))
+    packet = np.where(t < t_mid, 0.0, v0 * np.exp(-(t - t_mid) / tau))
+    x = base + step_part + packet
+    spike = pulses(t, spikes, t_fall - t_rise)
+    ph2e = pulses(t, [t_rise], t_fall - t_rise - 0.2e-6)
+    vref = np.full_like(t, 0.5)
+    vg = vref + vg_offset
+    return {"time": t, "v(xdut.thr)": x, "v(in)": u, "v(spike)": spike, "v(xdut.vg)": vg,
+            "v(vref)": vref, "v(xdut.xcore.ph2e)": ph2e}
+
+
+def test_jump_known_answer():
+    got = figures.jump_run(jump_run(), VDD)
+    assert got["v0_mv"] == pytest.approx(50.0, rel=0.005)
+    assert got["tau_ms"] == pytest.approx(1.15, rel=0.01)
+    assert got["vg_error_mv"] == pytest.approx(1.5, rel=0.01)
+
+
+def test_jump_scales_with_v0_and_tau():
+    double = figures.jump_run(jump_run(v0=0.1), VDD)
+    assert double["v0_mv"] == pytest.approx(100.0, rel=0.005)
+    # tau_d is read against x at 16 ms, which a slow decay has not reached
+    tau = 2.3e-3
+    left = math.exp(-(16e-3 - 8.011e-3) / tau)
+    expected = -tau * math.log(1 - (1 - math.exp(-1)) * (1 - left))
+    slow = figures.jump_run(jump_run(tau=tau), VDD)
+    assert slow["tau_ms"] == pytest.approx(expected * 1e3, rel=0.01)
+    assert expected < 0.96 * tau
+    fast = figures.jump_run(jump_run(tau=0.575e-3), VDD)
+    assert fast["tau_ms"] == pytest.approx(0.575, rel=0.01)
+
+
+def test_jump_removes_the_step_leak():
+    # without the correction the step's 1.4 mV would read as part of V0
+    long_step = figures.jump_run(jump_run(step_len=40e-6), VDD)
+    assert long_step["v0_mv"] == pytest.approx(50.0, rel=0.005)
+
+
+def test_jump_vg_error_is_a_distance():
+    below = figures.jump_run(jump_run(vg_offset=-2e-3), VDD)
+    above = figures.jump_run(jump_run(vg_offset=1e-3), VDD)
+    assert below["vg_error_mv"] == pytest.approx(2.0, rel=0.01)
+    assert above["vg_error_mv"] == pytest.approx(1.0, rel=0.01)
+
+
+def test_jump_negative_step_fails():
+    with pytest.raises(MeasureError):
+        figures.jump_run(jump_run(v0=-0.05), VDD)
+
+
+@pytest.mark.parametrize("spikes", [(), (8.005e-3, 8.05e-3)])
+def test_jump_needs_exactly_one_packet(spikes):
+    run = jump_run()
+    run["v(spike)"] = pulses(run["time"], list(spikes), 12e-6)
+    with pytest.raises(MeasureError):
+        figures.jump_run(run, VDD)
+
+
+def test_jump_reads_both_runs(tmp_path):
+    quiet = jump_run()
+    ripple = jump_run(v0=0.052)
+    ripple["v(xdut.thr)"] = ripple["v(xdut.thr)"] + 2.5e-3 * np.sign(np.sin(2 * math.pi * 1e5 * ripple["time"]))
+    for name, run in (("jump_quiet.dat", quiet), ("jump_ripple.dat", ripple)):
+        write(tmp_path / name, figures.JUMP_COLUMNS, [run[c] for c in figures.JUMP_COLUMNS])
+    got = figures.jump(str(tmp_path), VDD)
+    assert got["v0_mv"] == pytest.approx(50.0, rel=0.005)
+    assert got["v0_ripple_mv"] == pytest.approx(52.0, rel=0.02)
+
+
+# ---- edges and windows
+
+def test_crossings_tell_rising_from_falling():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, 1.8, 1.8, 0.0, 0.0])
+    assert crossings(t, v, 0.9, True) == pytest.approx([0.5])
+    assert crossings(t, v, 0.9, False) == pytest.approx([2.5])
+
+
+def test_count_spikes_in_window():
+    starts = [1e-3 + k * 40e-6 for k in range(30)]
+    t = spike_grid(3e-3, starts)
+    v = pulses(t, starts, 12e-6)
+    assert count_spikes(t, v, VDD, 1.2e-3, 1.6e-3) == 10
+    assert count_spikes(t, v, VDD, 0, 3e-3) == 30
+    with pytest.raises(MeasureError):
+        count_spikes(t, v, VDD, 2e-3, 4e-3)
+
+
+@pytest.mark.parametrize("late", [(3, 1), (1, 3)])
+def test_channel_offset_takes_the_worse_window(tmp_path, late):
+    starts = ([21e-3 + k * 0.9e-3 for k in range(7)]
+              + [61e-3 + k * 2e-3 for k in range(late[0])]
+              + [71e-3 + k * 2e-3 for k in range(late[1])])
+    t = spike_grid(80e-3, starts)
+    spike = pulses(t, starts, 12e-6)
+    vdd = np.full_like(t, VDD)
+    isup = np.where((t > 20e-3) & (t < 40e-3), -0.5e-6, -0.3e-6)
+    iref = np.full_like(t, -1e-9)
+    write(tmp_path / "channel.dat", figures.CHANNEL_COLUMNS, [t, spike, vdd, isup, iref])
+    got = figures.channel(str(tmp_path), VDD)
+    assert got["onset_spikes"] == 7
+    assert got["offset_spikes"] == 3
+    assert got["power_uw"] == pytest.approx(0.5 * VDD + 0.0005, rel=0.01)
+    assert got["charge_per_spike_pc"] == pytest.approx(0.2e-6 * 20e-3 / 7 * 1e12, rel=0.01)
+
+
+def test_idle_margin_sign(tmp_path):
+    t = np.linspace(0, 10e-3, 10001)
+    u = 0.9 + 0.01 * np.sin(2 * math.pi * 1e3 * t)
+    write(tmp_path / "idle.dat", figures.IDLE_COLUMNS, [t, np.zeros_like(t), u + 0.042, u])
+    assert figures.idle(str(tmp_path), VDD)["margin_mv"] == pytest.approx(42.0, rel=0.001)
+    write(tmp_path / "idle.dat", figures.IDLE_COLUMNS, [t, np.zeros_like(t), u - 0.03, u])
+    assert figures.idle(str(tmp_path), VDD)["margin_mv"] == pytest.approx(-30.0, rel=0.001)
+
+
+# ---- missing and garbled input
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        figures.idle(str(tmp_path), VDD)
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "idle.dat"
+    t = np.linspace(0, 10e-3, 100)
+    write(path, figures.IDLE_COLUMNS, [t, t, t, t])
+    text = path.read_text().splitlines()
+    text[50] = text[50].replace("e", "x", 1)
+    path.write_text("\n".join(text) + "\n")
+    with pytest.raises(MeasureError):
+        figures.idle(str(tmp_path), VDD)
+
+
+def test_missing_column_fails(tmp_path):
+    t = np.linspace(0, 10e-3, 100)
+    write(tmp_path / "idle.dat", ("time", "v(spike)", "v(in)"), [t, t, t])
+    with pytest.raises(MeasureError):
+        read_wrdata(str(tmp_path / "idle.dat"), figures.IDLE_COLUMNS)
+
+
+def test_short_row_fails(tmp_path):
+    path = tmp_path / "idle.dat"
+    t = np.linspace(0, 10e-3, 100)
+    write(path, figures.IDLE_COLUMNS, [t, t, t, t])
+    lines = path.read_text().splitlines()
+    lines[20] = " ".join(lines[20].split()[:2])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        figures.idle(str(tmp_path), VDD)
+
+
+def test_unknown_bench_fails():
+    with pytest.raises(MeasureError):
+        figures.main(["figures.py", "nobench"])
+
+
+def test_vdd_must_come_from_signoff(monkeypatch):
+    from measure import corner_vdd
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    with pytest.raises(MeasureError):
+        corner_vdd()
