@@ -1,0 +1,100 @@
+ota bench: leak_ota current into vg against x - u
+
+* supply and bias
+vsup vsup 0 {vdd}
+rsup vsup vdd 1
+iib ibias 0 50n
+rib ibias 0 100meg
+cib ibias 0 1p
+xbias ibias nb_comp pb_comp nb_int pb_int nb_ota nb_pg vdd 0 bias_tree
+
+* the block: x swept, u through 10 kohm, vg held and its current read
+xdut x u vg nb_ota vdd 0 leak_ota
+vx x 0 0.9
+vu usrc 0 0.9
+ru usrc u 10k
+vvg vg 0 0.5
+
+.control
+set num_threads=1
+save v(x) i(vvg)
+let ulist = vector(3)
+let ulist[0] = 0.6
+let ulist[1] = 0.9
+let ulist[2] = 1.2
+let ok = 1
+let j = 0
+while j < 3
+  let uv = ulist[j]
+  let xlo = uv - 0.6
+  let xhi = uv + 0.6
+  alter vu dc = $&uv
+  dc vx $&xlo $&xhi 0.001
+  * current into vg, positive when the block sources
+  let iv = i(vvg)
+  let xv = v(x)
+  let n = length(iv)
+  * the one rising zero crossing
+  let kc = -1
+  let nc = 0
+  let k = 1
+  while k < n
+    if iv[k-1] <= 0
+      if iv[k] > 0
+        let kc = k
+        let nc = nc + 1
+      end
+    end
+    let k = k + 1
+  end
+  if nc = 1
+    let xb = xv[kc-1] - iv[kc-1] * (xv[kc] - xv[kc-1]) / (iv[kc] - iv[kc-1])
+    let vm = (xb - uv) * 1000
+    if j = 0
+      echo "vm_u06_mv = $&vm"
+    end
+    if j = 2
+      echo "vm_u12_mv = $&vm"
+    end
+    if j = 1
+      * slope over +-10 mV of the crossing
+      let ka = kc - 10
+      let kb = kc + 10
+      let gm = (iv[kb] - iv[ka]) / (xv[kb] - xv[ka])
+      let gm_ns = gm * 1e9
+      let tau_ms = 10e-12 / gm * 1000
+      let inwin = abs(xv - xb) <= 0.15
+      let dev = abs(iv - gm * (xv - xb)) * inwin
+      let lin = vecmax(dev) / (gm * 0.15) * 100
+      let isrc = iv[n-1] * 1e9
+      let isnk = -iv[0] * 1e9
+      echo "vm_mv = $&vm"
+      echo "gm_ns = $&gm_ns"
+      echo "tau_ms = $&tau_ms"
+      echo "lin_err_pct = $&lin"
+      echo "isrc_na = $&isrc"
+      echo "isnk_na = $&isnk"
+    end
+  else
+    echo "error: $&nc zero crossings of the current at u = $&uv"
+    let ok = 0
+  end
+  * sweep for the model: x - u in V, current into vg in nA, files 0 1 2 for u = 0.6 0.9 1.2
+  let ival = iv * 1e9
+  let xu = xv - uv
+  wrdata ota_sweep_{$&j} xu ival
+  let j = j + 1
+end
+
+* the dip of vg: out at 0.1 V, x - u = +0.3 V at u = 0.9 V
+alter vvg dc = 0.1
+alter vu dc = 0.9
+alter vx dc = 1.2
+op
+let i01 = i(vvg) * 1e9
+echo "i_out01_na = $&i01"
+if ok = 0
+  quit 1
+end
+.endc
+.end

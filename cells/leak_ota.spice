@@ -1,0 +1,101 @@
+.subckt leak_ota inp inn out nb vdd vss
+
+* tail, 13 stacked units
+xmt1 t nb t1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ about 1.1 nA, sets gm
+xmt2 t1 nb t2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt3 t2 nb t3 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt4 t3 nb t4 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt5 t4 nb t5 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt6 t5 nb t6 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt7 t6 nb t7 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt8 t7 nb t8 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt9 t8 nb t9 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt10 t9 nb t10 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt11 t10 nb t11 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt12 t11 nb t12 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt13 t12 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* degeneration diodes
+xdx1 sx sx t vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ two 30 um2 units, low vgs
+xdx2 sx sx t vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdu1 su su t vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdu2 su su t vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* input pair, 1 against 4 units
+xmx dx inp sx vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ one unit, vm = ut*ln4/k
+xmu1 du inn su vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ four units, 30 um2 each
+xmu2 du inn su vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmu3 du inn su vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmu4 du inn su vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* x side mirror into out
+xpx1 dx dx pxa1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ lvt for headroom, 1000 um2
+xpx2 pxa1 dx pxa2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpx3 pxa2 dx pxa3 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpx4 pxa3 dx pxa4 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpx5 pxa4 dx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpx6 out dx pxb1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpx7 pxb1 dx pxb2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpx8 pxb2 dx pxb3 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpx9 pxb3 dx pxb4 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpx10 pxb4 dx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* u side mirror, folded
+xpu1 du du pua1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ lvt for headroom, 1000 um2
+xpu2 pua1 du pua2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpu3 pua2 du pua3 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpu4 pua3 du pua4 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpu5 pua4 du vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpu6 nd du pub1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpu7 pub1 du pub2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpu8 pub2 du pub3 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpu9 pub3 du pub4 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpu10 pub4 du vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* u side sink from out
+xnu1 nd nd vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58   $ 180 um2 a side, matching
+xnu2 nd nd vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xnu3 out nd vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xnu4 out nd vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
+
+* estimated wire loads
+cw_inp inp vss 5f
+cw_inn inn vss 5f
+cw_out out vss 10f
+cw_nb nb vss 5f
+cw_vdd vdd vss 10f
+cw_t t vss 3f
+cw_t1 t1 vss 1f
+cw_t2 t2 vss 1f
+cw_t3 t3 vss 1f
+cw_t4 t4 vss 1f
+cw_t5 t5 vss 1f
+cw_t6 t6 vss 1f
+cw_t7 t7 vss 1f
+cw_t8 t8 vss 1f
+cw_t9 t9 vss 1f
+cw_t10 t10 vss 1f
+cw_t11 t11 vss 1f
+cw_t12 t12 vss 1f
+cw_pxa1 pxa1 vss 1f
+cw_pxa2 pxa2 vss 1f
+cw_pxa3 pxa3 vss 1f
+cw_pxa4 pxa4 vss 1f
+cw_pxb1 pxb1 vss 1f
+cw_pxb2 pxb2 vss 1f
+cw_pxb3 pxb3 vss 1f
+cw_pxb4 pxb4 vss 1f
+cw_pua1 pua1 vss 1f
+cw_pua2 pua2 vss 1f
+cw_pua3 pua3 vss 1f
+cw_pua4 pua4 vss 1f
+cw_pub1 pub1 vss 1f
+cw_pub2 pub2 vss 1f
+cw_pub3 pub3 vss 1f
+cw_pub4 pub4 vss 1f
+cw_sx sx vss 3f
+cw_su su vss 3f
+cw_dx dx vss 5f
+cw_du du vss 5f
+cw_nd nd vss 5f
+.ends leak_ota
