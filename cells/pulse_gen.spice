@@ -14,11 +14,15 @@ xst6 vdd trig_n trig_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 xit1 trig_s trig_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ minimum inverter
 xit2 trig_s trig_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* fire when triggered and armed
-xsa1 set_n trig_s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ minimum nand
+* fire when triggered, armed and not in reset: the reset input gates the set, so
+* a trigger held through power-up or through a whole refractory time can never
+* hold set and reset of the latch at once
+xsa1 set_n trig_s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ minimum nand3
 xsa2 set_n armed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xsa5 set_n reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xsa3 set_n trig_s set_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsa4 set_m armed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsa4 set_m armed set_r vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsa6 set_r reset_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * busy latch, nand pair
 xla1 busy set_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26    $ minimum nand
@@ -35,12 +39,10 @@ xlc1 vss busy vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps
 xlc2 vdd busy_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ about 35 ff
 
 * rearm delay after busy falls
-xar1 arm_ramp busy_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ fast precharge
+xar1 arm_ramp busy_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ fast precharge, disarms once the latch has flipped
 xar2 arm_ramp busy_n arm_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xar3 arm_m nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ 40 na, four units
-xar4 arm_m nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xar5 arm_m nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xar6 arm_m nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xar3 arm_m nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ 10 na unit
+xar9 arm_ramp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                          $ 32 fF: rearms about 3 us after busy falls, after the refractory ramp is recharged
 xar7 armed arm_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long, slow input
 xar8 armed arm_ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -51,7 +53,7 @@ xsd3 start_m nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 xsd4 start_m nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsd5 start_m nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsd6 start_m nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsd7 start_ramp vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2                                          $ gap longer than the early lead
+xsd7 start_ramp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                          $ 32 fF: 0.6 us at 40 nA, twice the early lead, and 3x the 10 fF of start_m so charge sharing can't trip it
 xsd8 start start_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long, slow input
 xsd9 start start_ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsn1 start_n start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ minimum inverter
@@ -67,25 +69,24 @@ xpb4 pbias busy vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 xwr1 width_ramp start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ fast precharge
 xwr2 width_ramp start width_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xwr3 width_m nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ 10 na unit
-xwr4 width_ramp vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                          $ 12 us to the sensor trip
+xwr4 width_ramp vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2                                      $ 77 fF: ph2 of 12 us with the lead, at 10 nA down to the sensor trip
 xws1 width_sense width_ramp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit, trips near nb
 xws2 width_sense pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 10 na load
 xws3 width_fb start_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ regeneration, gated
-xws4 width_sense width_sense_n width_fb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xws4 width_sense width_sense_n width_fb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42    $ long: loses to xws1 until the ramp nears nb
 xws5 width_sense_n width_sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long, slow input
 xws6 width_sense_n width_sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xws7 width_done width_sense_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ minimum inverter
 xws8 width_done width_sense_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * refractory ramp, runs while busy
-xrr1 refr_ramp busy vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ fast precharge
+xrr1 refr_ramp busy vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ slow precharge, about 0.3 uA: the reset lasts about 0.2 us, long after the latch has flipped
 xrr2 refr_ramp busy refr_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrr3 refr_m nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ 10 na unit
-xrr4 refr_ramp vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11                                        $ 40 us to the sensor trip
+xrr4 refr_ramp vss sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5                                    $ 310 fF: 40 us at 10 nA down to the sensor trip near nb
 xrs1 refr_sense refr_ramp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit, trips near nb
 xrs2 refr_sense pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ 10 na load
-xrs3 refr_fb busy_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ regeneration, gated
-xrs4 refr_sense reset_n refr_fb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrs4 refr_sense reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42     $ regeneration, about 2 uA: holds the reset until the ramp is recharged past about 0.75 V
 xrs5 reset_n refr_sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long, slow input
 xrs6 reset_n refr_sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -102,6 +103,7 @@ xld3 lead_m nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 p
 xld4 lead_m nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xld5 lead_m nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xld6 lead_m nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xld9 lead_ramp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                          $ 32 fF: ph2e leads ph2 by about 0.5 us at 40 nA
 xld7 lead_done lead_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long, slow input
 xld8 lead_done lead_ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -118,6 +120,7 @@ xgp3 gap_m nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps
 xgp4 gap_m nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgp5 gap_m nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgp6 gap_m nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgp9 gap_ramp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                          $ 32 fF: 0.5 us non-overlap at 40 nA
 xgp7 gap_done gap_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long, slow input
 xgp8 gap_done gap_ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -138,6 +141,7 @@ xea7 early_m nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 xea8 early_m nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xea9 early_m nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xea10 early_m nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xea13 early_ramp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                         $ 32 fF: ph1e opens about 0.3 us before ph1 at 80 nA
 xea11 early_done early_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long, slow input
 xea12 early_done early_ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -174,6 +178,7 @@ cw_trig_n trig_n vss 1f
 cw_trig_s trig_s vss 2f
 cw_set_n set_n vss 2f
 cw_set_m set_m vss 1f
+cw_set_r set_r vss 1f
 cw_busy busy vss 5f
 cw_busy_n busy_n vss 5f
 cw_busy_m busy_m vss 1f
@@ -196,7 +201,6 @@ cw_width_done width_done vss 2f
 cw_refr_ramp refr_ramp vss 2f
 cw_refr_m refr_m vss 1f
 cw_refr_sense refr_sense vss 1f
-cw_refr_fb refr_fb vss 1f
 cw_reset_n reset_n vss 2f
 cw_p2e_p p2e_p vss 1f
 cw_p2e p2e vss 1f

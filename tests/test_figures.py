@@ -9,7 +9,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches", "post"))
 
 import figures  # noqa: E402
-from measure import MeasureError, count_spikes, crossings, read_wrdata  # noqa: E402
+from measure import MeasureError, count_spikes, crossings, read_wrdata, window_mean  # noqa: E402
 
 VDD = 1.8
 
@@ -163,6 +163,24 @@ def test_idle_margin_sign(tmp_path):
     assert figures.idle(str(tmp_path), VDD)["margin_mv"] == pytest.approx(42.0, rel=0.001)
     write(tmp_path / "idle.dat", figures.IDLE_COLUMNS, [t, np.zeros_like(t), u - 0.03, u])
     assert figures.idle(str(tmp_path), VDD)["margin_mv"] == pytest.approx(-30.0, rel=0.001)
+
+
+def test_window_mean_weights_time_not_points():
+    """A simulator crowds its points into switching edges: 2 us steps at 0.4 uA,
+    and 100 pulses of 40 uA for 10 ns each, resolved by 1 ns points.
+    The mean over 1 ms is 0.4 uA + 100 * 40 uA * 10 ns / 1 ms = 0.44 uA."""
+    sparse = np.arange(0, 1e-3 + 1e-9, 2e-6)
+    starts = np.arange(100) * 10e-6 + 3e-6
+    dense = np.concatenate([s + np.arange(-2, 13) * 1e-9 for s in starts])
+    t = np.unique(np.concatenate([sparse, dense]))
+    i = 0.4e-6 + np.where(np.any([(t >= s) & (t <= s + 10e-9) for s in starts], axis=0),
+                          40e-6, 0.0)
+    # the pulses are rectangles sampled every ns, so the trapezoid sees 10 ns each
+    assert window_mean(t, i, 0, 1e-3) == pytest.approx(0.44e-6, rel=0.01)
+    # a window ending inside the run uses the interpolated end point
+    assert window_mean(t, np.full_like(t, 2.0), 0.25e-3, 0.5e-3) == pytest.approx(2.0)
+    with pytest.raises(MeasureError):
+        window_mean(t, i, 0.5e-3, 2e-3)
 
 
 # ---- missing and garbled input

@@ -54,11 +54,16 @@ def count_spikes(t, spike, vdd, t0, t1):
 
 
 def window_mean(t, v, t0, t1):
-    """Time-weighted mean of v over [t0, t1]."""
+    """Time-weighted mean of v over [t0, t1]: the trapezoid integral over the
+    simulator's own points, ends interpolated, divided by t1 - t0. Resampling on
+    a grid would weight the dense points around each switching edge."""
     if t0 < t[0] or t1 > t[-1] * (1 + 1e-9) or t1 <= t0:
         raise MeasureError(f"window {t0:g} to {t1:g} s lies outside the run")
-    grid = np.linspace(t0, t1, 4001)
-    return float(np.mean(np.interp(grid, t, v)))
+    t1 = min(t1, float(t[-1]))
+    inside = (t > t0) & (t < t1)
+    ts = np.concatenate(([t0], t[inside], [t1]))
+    vs = np.concatenate(([np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]))
+    return float(np.trapezoid(vs, ts) / (t1 - t0))
 
 
 def corner_vdd():

@@ -43,3 +43,53 @@ tau_d 1.24 ms.
 A first cut with a 2.07 nA tail and a 1:3 pair gave Gm 15.5 nS, tau_d 0.64 ms
 (under the specification's 0.8 ms) and Vm 36 mV (ota, tt). Fix: a tail of about
 1.1 nA from 13 stacked units and a 1:4 pair; Gm 8.37 nS, tau_d 1.19 ms, Vm 43.8 mV.
+
+## Pulse generator: width sensor latched at the trigger edge
+The width ramp's sensor had a regenerative pull-up of minimum length; at the
+busy edge it overpowered the unit NMOS sensing a full ramp and latched high at
+once, so ph2 never came: the 80 mV step fired no packet (jump, tt). Fix: the
+regenerative PMOS of the width and refractory sensors is l = 4 um (about 2 uA),
+weaker than the sensing unit until its ramp is near nb.
+
+## Pulse generator: trigger held through power-up
+The comparator's output is high while x climbs from 0 V after power-up; set and
+reset of the busy latch were then both active and both latch outputs stayed high,
+so no packet fired for 2.7 ms and x crawled up on the leak alone (jump, tt). Fix:
+the reset gates the set (a three-input NAND), so the latch can never be set and
+reset at once; eight packets now bring x to the input within 0.27 ms.
+
+## Pulse generator: short delays set by charge sharing
+The early, lead and gap ramps were only wiring and gate capacitance; when their
+switch closed they shared charge with the starved source node and tripped at
+once: ph1e opened 0 ns before ph1, 42 ns of non-overlap and a 60 ns ph2e lead
+(pulse, tt), against at least 100 ns each. Fix: a 32 fF MIM capacitor on each
+short ramp: 175 ns, 367 ns and 719 ns.
+
+## Pulse generator: a reset that ended itself
+The refractory reset released as soon as busy began to fall, so the reset pulse
+was a few gate delays long. At long time steps ngspice resolved the whole
+sequence in one step and left the busy latch at its metastable point, drawing
+31 uA for the rest of the run (channel, tt: 8 uW). Fix: the refractory sensor
+holds the reset until its ramp is recharged past about 0.75 V through a slow
+l = 20 um precharge (about 0.2 us), and rearming waits about 3 us on a 32 fF
+ramp, after the refractory ramp is recharged. Every run also uses gear
+integration, as the trapezoidal rule rang on the latch's nodes.
+
+## Supply power read from resampled points
+The channel bench first read 10 uW at tt. The mean was taken from the supply
+current resampled on a 5 us grid; the grid landed on the microampere switching
+edges, which the simulator resolves with dense points, and weighted them as if
+they lasted 5 us. The supply current integrated over the simulator's own points
+was 0.41 uA (0.74 uW) in the same run. Fix: window_mean integrates by the
+trapezoid rule over the simulator's points; a test with 10 ns pulses between
+2 us steps guards it.
+
+## Open: the leak OTA's slow mirrors delay the decay
+After a packet the threshold falls only 2.3 mV in its first 0.25 ms, where a
+single pole of 1.2 ms would give 9 mV; the decay fitted 30 to 300 us after ph2
+reads 4.9 ms while the 63% time is 1.39 ms (jump, tt). Cause, by estimate: the
+OTA's mirrors are sized for matching (hundreds of square micrometres of gate at
+about 1 nA), which puts a pole near 0.5 kHz inside the leak loop. Not fixed in
+this first cut; tau_d, read as the 63% time, is met. The event model has to
+carry this lag, or the mirrors get smaller units with the same total area
+spread over fewer series devices.
