@@ -8,25 +8,25 @@ xcs2 a b sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66   $ 0.5 pF unit
 
 * integrating capacitor c, 20 units
 xc01 x vg sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ 0.5 pF unit
-xc02 x vg sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc03 x vg sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc04 x vg sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc05 x vg sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc06 x vg sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc07 x vg sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc08 x vg sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc09 x vg sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc10 x vg sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc11 x vg sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc12 x vg sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc13 x vg sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc14 x vg sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc15 x vg sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc16 x vg sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc17 x vg sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc18 x vg sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc19 x vg sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xc20 x vg sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xc02 x vg sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ same unit as xc01
+xc03 x vg sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ same unit as xc01
+xc04 x vg sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ same unit as xc01
+xc05 x vg sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ same unit as xc01
+xc06 x vg sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ same unit as xc01
+xc07 x vg sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ same unit as xc01
+xc08 x vg sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ same unit as xc01
+xc09 x vg sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ same unit as xc01
+xc10 x vg sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ same unit as xc01
+xc11 x vg sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ same unit as xc01
+xc12 x vg sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ same unit as xc01
+xc13 x vg sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ same unit as xc01
+xc14 x vg sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ same unit as xc01
+xc15 x vg sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ same unit as xc01
+xc16 x vg sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ same unit as xc01
+xc17 x vg sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ same unit as xc01
+xc18 x vg sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ same unit as xc01
+xc19 x vg sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ same unit as xc01
+xc20 x vg sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66  $ same unit as xc01
 
 * estimated plate and wire loads to the substrate under the 5 x 5 array with
 * its dummy ring: met3 bottom plates about 30 aF/um2, top plates only wire

@@ -37,8 +37,9 @@ plain ngspice decks and benches/post the project's readers of their output.
 
 Every locked row of the specification. Figures are from the schematic (first-cut
 transistors with estimated wire loads; nothing is drawn or extracted yet), from the
-run `signoff run signoff/culspike.toml` of 2026-12-22 at 16:22 UTC, which ended
-SIGNOFF FAIL only on the rows of signoff/pending. Mismatch rows give the range of
+run `signoff run signoff/culspike.toml` of 2026-12-22 at 16:22 UTC, whose only
+failures are the rows now on signoff/pending; the CI run under Timings repeated it
+with the list in place, ended SIGNOFF OPEN and printed the same failing figures. Mismatch rows give the range of
 their samples at tt. Rows marked "extracted core" in the specification are met on
 the schematic only until the core is drawn.
 
@@ -103,4 +104,6 @@ signoff/pending, and that is what CI accepts while the design is being built.
   system; one ngspice thread), measured with /usr/bin/time on 2026-12-22.
 - The whole `signoff run signoff/culspike.toml` took 8 min 39 s wall and 59 min
   CPU on the 8 cores of this machine (2026-12-22, 16:22 UTC).
-- The whole CI run (.ci/run from a fresh clone with an empty HOME): see below.
+- The whole CI run (.ci/run from a fresh clone, with an empty HOME) took 10 min 6 s wall and 69 min 46 s CPU, of which `make test` took
+  604 s (2026-12-22, 16:42 UTC); it ended SIGNOFF OPEN, with every failure on
+  signoff/pending. CI aims at 30 minutes on 8 cores.
