@@ -104,6 +104,8 @@ signoff/pending, and that is what CI accepts while the design is being built.
   system; one ngspice thread), measured with /usr/bin/time on 2026-12-22.
 - The whole `signoff run signoff/culspike.toml` took 8 min 39 s wall and 59 min
   CPU on the 8 cores of this machine (2026-12-22, 16:22 UTC).
-- The whole CI run (.ci/run from a fresh clone, with an empty HOME) took 10 min 6 s wall and 69 min 46 s CPU, of which `make test` took
-  604 s (2026-12-22, 16:42 UTC); it ended SIGNOFF OPEN, with every failure on
-  signoff/pending. CI aims at 30 minutes on 8 cores.
+- The whole CI run (.ci/run from a fresh clone, with an empty HOME) took 7 min 6 s
+  wall and 52 min 50 s CPU, of which `make test` took 424 s (2026-12-22, 16:50
+  UTC, with nothing else running); an earlier run that shared the cores with
+  other simulations took 10 min 6 s. Both ended SIGNOFF OPEN, with every failure
+  on signoff/pending. CI aims at 30 minutes on 8 cores.
