@@ -46,10 +46,15 @@ def crossings(t, v, level, rising):
     return times
 
 
-def count_spikes(t, spike, vdd, t0, t1):
-    """Rising edges of spike through vdd/2 in [t0, t1)."""
+def check_window(t, t0, t1):
+    """A window [t0, t1] must lie inside the run and be of positive length."""
     if t0 < t[0] or t1 > t[-1] * (1 + 1e-9) or t1 <= t0:
         raise MeasureError(f"window {t0:g} to {t1:g} s lies outside the run")
+
+
+def count_spikes(t, spike, vdd, t0, t1):
+    """Rising edges of spike through vdd/2 in [t0, t1)."""
+    check_window(t, t0, t1)
     return sum(1 for r in crossings(t, spike, vdd / 2, True) if t0 <= r < t1)
 
 
@@ -57,8 +62,7 @@ def window_mean(t, v, t0, t1):
     """Time-weighted mean of v over [t0, t1]: the trapezoid integral over the
     simulator's own points, ends interpolated, divided by t1 - t0. Resampling on
     a grid would weight the dense points around each switching edge."""
-    if t0 < t[0] or t1 > t[-1] * (1 + 1e-9) or t1 <= t0:
-        raise MeasureError(f"window {t0:g} to {t1:g} s lies outside the run")
+    check_window(t, t0, t1)
     t1 = min(t1, float(t[-1]))
     inside = (t > t0) & (t < t1)
     ts = np.concatenate(([t0], t[inside], [t1]))
