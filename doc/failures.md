@@ -56,7 +56,8 @@ The comparator's output is high while x climbs from 0 V after power-up; set and
 reset of the busy latch were then both active and both latch outputs stayed high,
 so no packet fired for 2.7 ms and x crawled up on the leak alone (jump, tt). Fix:
 the reset gates the set (a three-input NAND), so the latch can never be set and
-reset at once; eight packets now bring x to the input within 0.27 ms.
+reset at once; nine packets now bring x above the input within 0.28 ms (jump,
+tt, in signoff run of 2026-12-22 16:22 UTC).
 
 ## Pulse generator: short delays set by charge sharing
 The early, lead and gap ramps were only wiring and gate capacitance; when their
@@ -79,8 +80,9 @@ integration, as the trapezoidal rule rang on the latch's nodes.
 The channel bench first read 10 uW at tt. The mean was taken from the supply
 current resampled on a 5 us grid; the grid landed on the microampere switching
 edges, which the simulator resolves with dense points, and weighted them as if
-they lasted 5 us. The supply current integrated over the simulator's own points
-was 0.41 uA (0.74 uW) in the same run. Fix: window_mean integrates by the
+they lasted 5 us. In a probe run of the same deck to 25 ms with
+a supply source for each block, the supply current integrated over the
+simulator's own points from 20 to 25 ms was 0.41 uA (0.74 uW). Fix: window_mean integrates by the
 trapezoid rule over the simulator's points; a test with 10 ns pulses between
 2 us steps guards it.
 
