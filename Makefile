@@ -1,8 +1,10 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIG := signoff/culspike.toml
+CORE := signoff/encoder_core.toml
 
-.PHONY: all channel test unit signoff pending bench
+.PHONY: all channel test unit layout signoff pending bench crossings
 
 all: channel
 
@@ -18,11 +20,21 @@ bench:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# the drawn core, from its script: build/gds/CELL.gds
+layout:
+	$(PYTHON_EXE) layout/draw_core.py build/gds
+
+signoff: layout
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(CORE)
 
 pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
 test: unit signoff pending
+
+# outside CI: each block's shortest bench at the crossings, recorded in doc/crossings.md
+# (the table lands in build/signoff/crossings/spec/table.md)
+crossings: layout
+	$(SIGNOFF) run crossings/crossings.toml

@@ -13,8 +13,9 @@ vstop nb2 0 sin(0 -290m 1k 45m)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(spike) v(vdd) i(vsup) i(vrefs)
+save v(spike) v(vdd) i(vsup) i(vrefs) v(xdut.xcore.xpg.busy)
 tran 500n 80m 0 2u uic
-wrdata channel.dat v(spike) v(vdd) i(vsup) i(vrefs)
+let busy = v(xdut.xcore.xpg.busy)
+wrdata channel.dat v(spike) v(vdd) i(vsup) i(vrefs) busy
 .endc
 .end

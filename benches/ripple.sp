@@ -1,23 +1,6 @@
 culspike ripple: idle tone under square supply ripple
-* 50 mV pp, 100 kHz, 5 ns edges from 8 to 13 ms; again at 200 mV pp.
-* benches/post/figures.py counts the spikes
-.param rip=50m rip_on=8m rip_cycles=500
-.include cells/culspike_channel.spice
-.include cells/encoder_core.spice
-.include benches/channel_fixture.spice
-
-vin ins 0 sin(0.9 10m 1k)
-
 .control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(spike)
-tran 200n 13m 0 2u uic
-wrdata ripple_50mv.dat v(spike)
-alterparam rip=200m
-reset
-tran 200n 13m 0 2u uic
-wrdata ripple_200mv.dat v(spike)
+set busy_node = xdut.xcore.xpg.busy
 .endc
+.include benches/ripple_body.spice
 .end

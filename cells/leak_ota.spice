@@ -1,7 +1,7 @@
 .subckt leak_ota inp inn out nb vdd vss
 
-* tail, 13 stacked units
-xmt1 t nb t1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ about 1.1 nA, sets gm
+* tail, 11 stacked units
+xmt1 t nb t1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ about 1.3 nA, sets gm: tau_d near 1.17 ms at tt
 xmt2 t1 nb t2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same unit as xmt1
 xmt3 t2 nb t3 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same unit as xmt1
 xmt4 t3 nb t4 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same unit as xmt1
@@ -11,9 +11,7 @@ xmt7 t6 nb t7 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.5
 xmt8 t7 nb t8 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same unit as xmt1
 xmt9 t8 nb t9 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same unit as xmt1
 xmt10 t9 nb t10 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same unit as xmt1
-xmt11 t10 nb t11 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same unit as xmt1
-xmt12 t11 nb t12 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same unit as xmt1
-xmt13 t12 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same unit as xmt1
+xmt11 t10 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same unit as xmt1
 
 * degeneration diodes
 xdx1 sx sx t vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ two 30 um2 units, low vgs
@@ -75,8 +73,6 @@ cw_t7 t7 vss 1f
 cw_t8 t8 vss 1f
 cw_t9 t9 vss 1f
 cw_t10 t10 vss 1f
-cw_t11 t11 vss 1f
-cw_t12 t12 vss 1f
 cw_pxa1 pxa1 vss 1f
 cw_pxa2 pxa2 vss 1f
 cw_pxa3 pxa3 vss 1f

@@ -21,15 +21,4 @@ xin1 ph1eb ph1e vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 xip2 ph2eb ph2e vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ minimum inverter
 xin2 ph2eb ph2e vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ n side of the gate of xip2
 
-* estimated wire loads
-cw_a a vss 5f
-cw_b b vss 3f
-cw_vg vg vss 5f
-cw_vref vref vss 10f
-cw_ph1 ph1 vss 3f
-cw_ph1e ph1e vss 3f
-cw_ph2 ph2 vss 3f
-cw_ph2e ph2e vss 3f
-cw_ph1eb ph1eb vss 1f
-cw_ph2eb ph2eb vss 1f
 .ends packet_switches

@@ -9,7 +9,8 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches", "post"))
 
 import figures  # noqa: E402
-from measure import MeasureError, count_spikes, crossings, read_wrdata, window_mean  # noqa: E402
+from measure import (MeasureError, count_spikes, crossings, longest_inside,  # noqa: E402
+                     read_wrdata, settle_time, window_mean)
 
 VDD = 1.8
 
@@ -38,8 +39,9 @@ def spike_grid(t_end, starts):
 # ---- jump
 
 def jump_run(v0=0.05, tau=1.15e-3, step=0.08, step_len=20e-6, spikes=(8.005e-3,),
-             vg_offset=1.5e-3):
-    """Threshold after one packet at mid-ph2, plus the step's leak charge, with a known V0."""
+             vg_offset=1.5e-3, tau_p=0.0, busy_stay=0.0):
+    """Threshold after one packet at mid-ph2, plus the step's leak charge, with a known V0.
+    tau_p > 0 adds a second pole to the decay; busy_stay holds busy at mid-rail that long."""
     t = np.unique(np.concatenate([np.linspace(0, 16e-3, 40001),
                                   np.linspace(7.99e-3, 8.4e-3, 20001)]))
     base, u_base = 0.942, 0.9
@@ -51,14 +53,19 @@ def jump_run(v0=0.05, tau=1.15e-3, step=0.08, step_len=20e-6, spikes=(8.005e-3,)
     step_part = np.where(t < 8e-3, 0.0,
                          np.where(t < 8e-3 + step_len, leak_rate * (t - 8e-3),
                                   leak_rate * step_len * np.exp(-(t - 8e-3 - step_len) / tau)))
-    packet = np.where(t < t_mid, 0.0, v0 * np.exp(-(t - t_mid) / tau))
+    age = np.maximum(t - t_mid, 0.0)
+    shape = (tau * np.exp(-age / tau) - tau_p * np.exp(-age / tau_p if tau_p else 0.0)) / (tau - tau_p)
+    packet = np.where(t < t_mid, 0.0, v0 * shape)
     x = base + step_part + packet
     spike = pulses(t, spikes, t_fall - t_rise)
     ph2e = pulses(t, [t_rise], t_fall - t_rise - 0.2e-6)
     vref = np.full_like(t, 0.5)
     vg = vref + vg_offset
+    busy = pulses(t, [t_rise - 0.7e-6], 40e-6)
+    if busy_stay:
+        busy = np.where((t > 12e-3) & (t < 12e-3 + busy_stay), 0.5 * VDD, busy)
     return {"time": t, "v(xdut.thr)": x, "v(in)": u, "v(spike)": spike, "v(xdut.vg)": vg,
-            "v(vref)": vref, "v(xdut.xcore.ph2e)": ph2e}
+            "v(vref)": vref, "v(xdut.xcore.ph2e)": ph2e, figures.BUSY: busy}
 
 
 def test_jump_known_answer():
@@ -108,15 +115,122 @@ def test_jump_needs_exactly_one_packet(spikes):
         figures.jump_run(run, VDD)
 
 
-def test_jump_reads_both_runs(tmp_path):
-    quiet = jump_run()
-    ripple = jump_run(v0=0.052)
-    ripple["v(xdut.thr)"] = ripple["v(xdut.thr)"] + 2.5e-3 * np.sign(np.sin(2 * math.pi * 1e5 * ripple["time"]))
-    for name, run in (("jump_quiet.dat", quiet), ("jump_ripple.dat", ripple)):
-        write(tmp_path / name, figures.JUMP_COLUMNS, [run[c] for c in figures.JUMP_COLUMNS])
+def test_jump_single_pole_has_no_lag_or_undershoot():
+    got = figures.jump_run(jump_run(), VDD)
+    assert abs(got["lag_us"]) < 10
+    assert got["decay_undershoot_mv"] < 0.01
+
+
+def test_jump_lag_of_a_second_pole():
+    # two poles, no step: the levels are read against the jump that the early
+    # fit extrapolates to mid-ph2, as V0 is, so the expected lag uses that too
+    tau, tau_p, v0 = 0.9e-3, 0.3e-3, 0.05
+    t_mid, t_fall = 8.011e-3, 8.017e-3
+    age = np.linspace(0, 8e-3 - 11e-6, 200001)
+    shape = (tau * np.exp(-age / tau) - tau_p * np.exp(-age / tau_p)) / (tau - tau_p)
+    fit = (age >= t_fall - t_mid + 30e-6) & (age <= t_fall - t_mid + 300e-6)
+    slope, intercept = np.polyfit(age[fit], np.log(v0 * shape[fit]), 1)
+    jump, final = math.exp(intercept), v0 * shape[-1]
+    t63 = age[np.argmax(v0 * shape < jump - (1 - math.exp(-1)) * (jump - final))]
+    t10 = age[np.argmax(v0 * shape < jump - 0.1 * (jump - final))]
+    expected = t10 - t63 * math.log(1 / 0.9)
+    got = figures.jump_run(jump_run(tau=tau, tau_p=tau_p, step=0.0), VDD)
+    assert expected > 0.1e-3
+    assert got["lag_us"] == pytest.approx(expected * 1e6, rel=0.05)
+    single = figures.jump_run(jump_run(tau=tau, step=0.0), VDD)
+    assert abs(single["lag_us"]) < 0.1 * expected * 1e6
+
+
+def test_jump_undershoot_below_the_final_level():
+    run = jump_run()
+    run["v(xdut.thr)"] = run["v(xdut.thr)"] - 3e-3 * np.exp(-((run["time"] - 14e-3) / 0.3e-3) ** 2)
+    got = figures.jump_run(run, VDD)
+    # 3 mV dip less the packet's 0.27 mV still left at 14 ms
+    assert 2.6 < got["decay_undershoot_mv"] < 2.9
+
+
+@pytest.mark.parametrize("long_stay", ["quiet", "high"])
+def test_jump_reads_every_run(tmp_path, long_stay):
+    # busy sits at mid-rail 3 us in one run and 1 us in another (0.4 us grid)
+    short_stay = "high" if long_stay == "quiet" else "quiet"
+    v0 = {"quiet": 0.05, "ripple": 0.052, "low": 0.048, "high": 0.054}
+    stay = {long_stay: 3e-6, short_stay: 1e-6}
+    runs = {name: jump_run(v0=v, busy_stay=stay.get(name, 0.0)) for name, v in v0.items()}
+    runs["ripple"]["v(xdut.thr)"] = runs["ripple"]["v(xdut.thr)"] + 2.5e-3 * np.sign(
+        np.sin(2 * math.pi * 1e5 * runs["ripple"]["time"]))
+    for name, run in runs.items():
+        write(tmp_path / f"jump_{name}.dat", figures.JUMP_COLUMNS,
+              [run[c] for c in figures.JUMP_COLUMNS])
     got = figures.jump(str(tmp_path), VDD)
     assert got["v0_mv"] == pytest.approx(50.0, rel=0.005)
     assert got["v0_ripple_mv"] == pytest.approx(52.0, rel=0.02)
+    assert got["v0_low_mv"] == pytest.approx(48.0, rel=0.005)
+    assert got["v0_high_mv"] == pytest.approx(54.0, rel=0.005)
+    assert got["busy_mid_us"] == pytest.approx(3.0, abs=0.4)
+
+
+def test_jump_missing_run_fails(tmp_path):
+    run = jump_run()
+    for name in ("quiet", "ripple", "low"):
+        write(tmp_path / f"jump_{name}.dat", figures.JUMP_COLUMNS,
+              [run[c] for c in figures.JUMP_COLUMNS])
+    with pytest.raises(MeasureError):
+        figures.jump(str(tmp_path), VDD)
+
+
+# ---- busy latch and settling
+
+def test_longest_inside_known_stays():
+    t = np.array([0.0, 1.0, 1.1, 4.1, 4.2, 6.0, 6.1, 7.1, 7.2, 9.0])
+    v = np.array([0.0, 0.0, 0.9, 0.9, 1.8, 1.8, 0.9, 0.9, 0.0, 0.0])
+    # 3.0 at mid-rail plus the edges' share inside 0.36 to 1.44: 0.06 on each side
+    assert longest_inside(t, v, 0.36, 1.44) == pytest.approx(3.12)
+    # the later, shorter stay alone
+    assert longest_inside(t, v, 0.36, 1.44, 5.0) == pytest.approx(1.12)
+    # in the other order the longer stay still wins
+    assert longest_inside(t[-1] - t[::-1], v[::-1], 0.36, 1.44) == pytest.approx(3.12)
+
+
+def test_longest_inside_step_across_the_band():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    v = np.array([0.0, 0.0, 1.8, 1.8])
+    assert longest_inside(t, v, 0.36, 1.44) == pytest.approx(0.6)
+    assert longest_inside(t, np.zeros(4), 0.36, 1.44) == 0.0
+    with pytest.raises(MeasureError):
+        longest_inside(t, v, 1.44, 0.36)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settle_time_of_an_exponential(sign):
+    t = np.linspace(0, 10e-3, 20001)
+    v = 0.94 + sign * 0.02 * np.exp(-t / 1e-3)
+    assert settle_time(t, v, 5e-3) == pytest.approx(math.log(4) * 1e-3, rel=0.01)
+    assert settle_time(t, np.full_like(t, 0.94), 5e-3) == 0.0
+
+
+@pytest.mark.parametrize("late", [(3, 0), (0, 3)])
+def test_slow_burst_figures(tmp_path, late):
+    starts = ([21e-3 + k * 2e-3 for k in range(5)]
+              + [61e-3 + k * 2e-3 for k in range(late[0])]
+              + [71e-3 + k * 2e-3 for k in range(late[1])])
+    t = spike_grid(80e-3, starts)
+    spike = pulses(t, starts, 12e-6)
+    busy = pulses(t, starts, 12e-6)
+    write(tmp_path / "slow_burst.dat", figures.BUSY_COLUMNS, [t, spike, busy])
+    got = figures.slow_burst(str(tmp_path), VDD)
+    assert got["onset_spikes"] == 5
+    assert got["offset_spikes"] == 3
+    assert got["busy_mid_us"] < 0.02
+
+
+def test_ripple_counts_and_busy(tmp_path):
+    t = spike_grid(13e-3, [9e-3])
+    for name, starts in (("ripple_50mv.dat", []), ("ripple_200mv.dat", [9e-3])):
+        busy = np.where((t > 10e-3) & (t < 10e-3 + 2e-6), 0.9, 0.0)
+        write(tmp_path / name, figures.BUSY_COLUMNS, [t, pulses(t, starts, 12e-6), busy])
+    got = figures.ripple(str(tmp_path), VDD)
+    assert got["spikes"] == 0 and got["spikes_200mv"] == 1
+    assert got["busy_mid_us"] == pytest.approx(2.0, rel=0.05)
 
 
 # ---- edges and windows
@@ -148,7 +262,8 @@ def test_channel_offset_takes_the_worse_window(tmp_path, late):
     vdd = np.full_like(t, VDD)
     isup = np.where((t > 20e-3) & (t < 40e-3), -0.5e-6, -0.3e-6)
     iref = np.full_like(t, -1e-9)
-    write(tmp_path / "channel.dat", figures.CHANNEL_COLUMNS, [t, spike, vdd, isup, iref])
+    busy = pulses(t, [s - 0.7e-6 for s in starts], 40e-6)
+    write(tmp_path / "channel.dat", figures.CHANNEL_COLUMNS, [t, spike, vdd, isup, iref, busy])
     got = figures.channel(str(tmp_path), VDD)
     assert got["onset_spikes"] == 7
     assert got["offset_spikes"] == 3
@@ -163,6 +278,16 @@ def test_idle_margin_sign(tmp_path):
     assert figures.idle(str(tmp_path), VDD)["margin_mv"] == pytest.approx(42.0, rel=0.001)
     write(tmp_path / "idle.dat", figures.IDLE_COLUMNS, [t, np.zeros_like(t), u - 0.03, u])
     assert figures.idle(str(tmp_path), VDD)["margin_mv"] == pytest.approx(-30.0, rel=0.001)
+
+
+def test_idle_settle_time(tmp_path):
+    t = np.linspace(0, 10e-3, 10001)
+    u = np.full_like(t, 0.9)
+    x = u + 0.042 + 0.03 * np.exp(-t / 2e-3)
+    write(tmp_path / "idle.dat", figures.IDLE_COLUMNS, [t, np.zeros_like(t), x, u])
+    # 30 mV at t = 0 and 0.2 mV left at 10 ms, so 5 mV above the end at 2 ms * ln(30 / 5.2)
+    expected = 2e-3 * math.log(0.03 / (5e-3 + 0.03 * math.exp(-5)))
+    assert figures.idle(str(tmp_path), VDD)["settle_ms"] == pytest.approx(expected * 1e3, rel=0.01)
 
 
 def test_window_mean_weights_time_not_points():

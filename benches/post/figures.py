@@ -8,7 +8,11 @@ jump: the threshold after one packet is fitted 30 to 300 us after ph2,
 
 and V0 = A - integral(u - u_base) dt / tau_d removes the step's own leak charge.
 tau_d is the time from mid-ph2 until x has come 63% of the way back to x(16 ms).
-Spikes are rising edges of the spike net through vdd/2.
+lag is the time to come 10% of the way back less that of a single pole with
+the same 63% time, tau_d ln(1/0.9): zero for one pole, about the second time
+constant where that one is short. Spikes are rising edges
+of the spike net through vdd/2; busy_mid_us is the longest stay of the pulse
+generator's busy latch between 20% and 80% of vdd.
 """
 import math
 import os
@@ -16,24 +20,29 @@ import sys
 
 import numpy as np
 
-from measure import (MeasureError, corner_vdd, count_spikes, crossings, read_wrdata,
-                     run_folder, window_mean)
+from measure import (MeasureError, corner_vdd, count_spikes, crossings, longest_inside,
+                     read_wrdata, run_folder, settle_time, window_mean)
 
 STEP_AT = 8e-3
 BASE_FROM, BASE_TO = 7.5e-3, 8.0e-3
 FIT_FROM, FIT_TO = 30e-6, 300e-6
 FINAL_SPAN = 0.1e-3
+SETTLE_BAND = 5e-3
+BUSY_FROM = 20e-6   # once the 10 us supply ramp is over
 
+BUSY = "busy"
 JUMP_COLUMNS = ("time", "v(xdut.thr)", "v(in)", "v(spike)", "v(xdut.vg)", "v(vref)",
-                "v(xdut.xcore.ph2e)")
+                "v(xdut.xcore.ph2e)", BUSY)
 IDLE_COLUMNS = ("time", "v(spike)", "v(xdut.thr)", "v(in)")
 SPIKE_COLUMNS = ("time", "v(spike)")
-CHANNEL_COLUMNS = ("time", "v(spike)", "v(vdd)", "i(vsup)", "i(vrefs)")
+BUSY_COLUMNS = ("time", "v(spike)", BUSY)
+CHANNEL_COLUMNS = ("time", "v(spike)", "v(vdd)", "i(vsup)", "i(vrefs)", BUSY)
 VREF = 0.5
 
 
 def jump_run(run, vdd):
-    """One packet of the jump bench: v0_mv, tau_ms, fit_tau_ms, vg_error_mv."""
+    """One packet of the jump bench: v0_mv, tau_ms, fit_tau_ms, lag_us,
+    decay_undershoot_mv, vg_error_mv, busy_mid_us."""
     t = run["time"]
     x = run["v(xdut.thr)"]
     u = run["v(in)"]
@@ -69,6 +78,13 @@ def jump_run(run, vdd):
         raise MeasureError("the threshold never came 63% of the way back")
     tau = downs[0] - t_mid
 
+    early_level = x_base + jump - 0.1 * (x_base + jump - x_final)
+    early_downs = crossings(t[after], x[after], early_level, False)
+    if not early_downs:
+        raise MeasureError("the threshold never came 10% of the way back")
+    lag = early_downs[0] - t_mid - tau * math.log(1 / 0.9)
+    undershoot = max(0.0, float(x_final - np.min(x[after])))
+
     step = (t >= STEP_AT - 0.1e-3) & (t <= t_fall + FIT_FROM)
     step_charge = float(np.trapezoid(u[step] - u_base, t[step]))
     v0 = jump - step_charge / tau
@@ -80,30 +96,49 @@ def jump_run(run, vdd):
     vg_error = np.interp(t_open, t, run["v(xdut.vg)"]) - np.interp(t_open, t, run["v(vref)"])
 
     return {"v0_mv": v0 * 1e3, "tau_ms": tau * 1e3, "fit_tau_ms": fit_tau * 1e3,
-            "vg_error_mv": abs(vg_error) * 1e3, "spikes": len(rises)}
+            "lag_us": lag * 1e6, "decay_undershoot_mv": undershoot * 1e3,
+            "vg_error_mv": abs(vg_error) * 1e3, "spikes": len(rises),
+            "busy_mid_us": busy_mid(t, run[BUSY], vdd)}
+
+
+def busy_mid(t, busy, vdd):
+    return longest_inside(t, busy, 0.2 * vdd, 0.8 * vdd, BUSY_FROM) * 1e6
 
 
 def jump(folder, vdd):
-    quiet = jump_run(read_wrdata(os.path.join(folder, "jump_quiet.dat"), JUMP_COLUMNS), vdd)
-    ripple = jump_run(read_wrdata(os.path.join(folder, "jump_ripple.dat"), JUMP_COLUMNS), vdd)
+    runs = {}
+    for name in ("quiet", "ripple", "low", "high"):
+        path = os.path.join(folder, f"jump_{name}.dat")
+        runs[name] = jump_run(read_wrdata(path, JUMP_COLUMNS), vdd)
+    quiet, ripple = runs["quiet"], runs["ripple"]
     return {"v0_mv": quiet["v0_mv"], "tau_ms": quiet["tau_ms"],
-            "fit_tau_ms": quiet["fit_tau_ms"], "vg_error_mv": quiet["vg_error_mv"],
-            "v0_ripple_mv": ripple["v0_mv"], "vg_error_ripple_mv": ripple["vg_error_mv"]}
+            "fit_tau_ms": quiet["fit_tau_ms"], "lag_us": quiet["lag_us"],
+            "decay_undershoot_mv": quiet["decay_undershoot_mv"],
+            "vg_error_mv": quiet["vg_error_mv"],
+            "v0_ripple_mv": ripple["v0_mv"], "vg_error_ripple_mv": ripple["vg_error_mv"],
+            "v0_low_mv": runs["low"]["v0_mv"], "v0_high_mv": runs["high"]["v0_mv"],
+            "busy_mid_us": max(run["busy_mid_us"] for run in runs.values())}
 
 
 def idle(folder, vdd):
     run = read_wrdata(os.path.join(folder, "idle.dat"), IDLE_COLUMNS)
     t = run["time"]
-    margin = window_mean(t, run["v(xdut.thr)"] - run["v(in)"], 9e-3, 10e-3)
+    x = run["v(xdut.thr)"]
+    margin = window_mean(t, x - run["v(in)"], 9e-3, 10e-3)
     return {"margin_mv": margin * 1e3,
-            "late_spikes": count_spikes(t, run["v(spike)"], vdd, 5e-3, 10e-3)}
+            "late_spikes": count_spikes(t, run["v(spike)"], vdd, 5e-3, 10e-3),
+            "settle_ms": settle_time(t, x, SETTLE_BAND) * 1e3}
 
 
 def ripple(folder, vdd):
     figures = {}
+    mid = []
     for name, path in (("spikes", "ripple_50mv.dat"), ("spikes_200mv", "ripple_200mv.dat")):
-        run = read_wrdata(os.path.join(folder, path), SPIKE_COLUMNS)
+        run = read_wrdata(os.path.join(folder, path), BUSY_COLUMNS)
         figures[name] = count_spikes(run["time"], run["v(spike)"], vdd, 8e-3, 13e-3)
+        mid.append(busy_mid(run["time"], run[BUSY], vdd))
+    figures["busy_mid_us"] = mid[0]
+    figures["busy_mid_200mv_us"] = mid[1]
     return figures
 
 
@@ -118,7 +153,8 @@ def channel(folder, vdd):
     figures = {"onset_spikes": count_spikes(t, spike, vdd, 20e-3, 30e-3),
                "offset_spikes": max(late),
                "offset_spikes_60_70": late[0], "offset_spikes_70_80": late[1],
-               "burst_spikes": burst, "power_uw": power * 1e6}
+               "burst_spikes": burst, "power_uw": power * 1e6,
+               "busy_mid_us": busy_mid(t, run[BUSY], vdd)}
     if burst:
         extra = window_mean(t, supply, 20e-3, 40e-3) - window_mean(t, supply, 11e-3, 15e-3)
         figures["charge_per_spike_pc"] = extra * 20e-3 / burst * 1e12
@@ -130,8 +166,18 @@ def small_burst(folder, vdd):
     return {"onset_spikes": count_spikes(run["time"], run["v(spike)"], vdd, 20e-3, 30e-3)}
 
 
+def slow_burst(folder, vdd):
+    run = read_wrdata(os.path.join(folder, "slow_burst.dat"), BUSY_COLUMNS)
+    t, spike = run["time"], run["v(spike)"]
+    late = [count_spikes(t, spike, vdd, 60e-3, 70e-3), count_spikes(t, spike, vdd, 70e-3, 80e-3)]
+    return {"onset_spikes": count_spikes(t, spike, vdd, 20e-3, 30e-3),
+            "offset_spikes": max(late),
+            "burst_spikes": count_spikes(t, spike, vdd, 15e-3, 45e-3),
+            "busy_mid_us": busy_mid(t, run[BUSY], vdd)}
+
+
 BENCHES = {"jump": jump, "idle": idle, "ripple": ripple, "channel": channel,
-           "small_burst": small_burst}
+           "small_burst": small_burst, "slow_burst": slow_burst}
 
 
 def main(argv):

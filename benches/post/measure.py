@@ -81,3 +81,52 @@ def corner_vdd():
 
 def run_folder():
     return os.environ.get("SIGNOFF_DIR", ".")
+
+
+def longest_inside(t, v, lo, hi, t0=0.0):
+    """Longest continuous stay of v strictly between lo and hi from t0 on, with v
+    linear between points, so that a step that jumps the band counts its own
+    share of time."""
+    if not lo < hi:
+        raise MeasureError(f"band {lo:g} to {hi:g} is empty")
+    check_window(t, t0, t[-1])
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    steps = np.nonzero(t[1:] > t0)[0]
+    ta = np.maximum(t[steps], t0)
+    tb = t[steps + 1]
+    va = np.interp(ta, t, v)
+    vb = v[steps + 1]
+
+    # the share [a, b] of each step inside the band
+    flat = va == vb
+    slope = np.where(flat, 1.0, vb - va)
+    s_lo = (lo - va) / slope
+    s_hi = (hi - va) / slope
+    a = np.where(flat, np.where((va > lo) & (va < hi), 0.0, 1.0),
+                 np.maximum(0.0, np.minimum(s_lo, s_hi)))
+    b = np.where(flat, np.where((va > lo) & (va < hi), 1.0, 0.0),
+                 np.minimum(1.0, np.maximum(s_lo, s_hi)))
+    inside = a < b
+    if not np.any(inside):
+        return 0.0
+
+    # a stay runs on across a point where one step leaves the band at its end
+    # and the next enters it at its start
+    reaches_end = inside & (b >= 1.0)
+    carried = np.concatenate(([False], reaches_end[:-1])) & inside & (a <= 0.0)
+    stay = np.cumsum(inside & ~carried)
+    length = (b - a) * (tb - ta)
+    return float(np.max(np.bincount(stay[inside], weights=length[inside])))
+
+
+def settle_time(t, v, band):
+    """Last time that v leaves band of its final value; the run's start if never."""
+    final = float(v[-1])
+    outside = np.nonzero(np.abs(v - final) > band)[0]
+    if len(outside) == 0:
+        return float(t[0])
+    i = outside[-1]
+    level = final + band if v[i] > final else final - band
+    frac = (level - v[i]) / (v[i + 1] - v[i])
+    return float(t[i] + frac * (t[i + 1] - t[i]))

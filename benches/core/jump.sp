@@ -1,0 +1,7 @@
+culspike jump on the flat extracted core: one packet from a step of u, with and without supply ripple
+* the flat extraction names the busy latch's net xpg_busy
+.control
+set busy_node = xdut.xcore.xpg_busy
+.endc
+.include benches/jump_body.spice
+.end

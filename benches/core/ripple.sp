@@ -1,0 +1,7 @@
+culspike ripple on the flat extracted core: idle tone under square supply ripple
+* the flat extraction names the busy latch's net xpg_busy
+.control
+set busy_node = xdut.xcore.xpg_busy
+.endc
+.include benches/ripple_body.spice
+.end

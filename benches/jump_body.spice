@@ -1,0 +1,38 @@
+* the jump bench's netlist and runs; the deck that includes it sets busy_node,
+* the busy latch's net as the netlist under test names it
+* u steps by 80 mV at 8 ms for 20 us, longer than the comparator's slowest
+* delay at 30 mV overdrive, so exactly one packet fires; benches/post/figures.py
+* fits the decay and removes the step's own leak charge. the quiet run is
+* repeated with u at 0.65 and 1.15 V, for v0 against the threshold level
+.param rip=0 rip_on=7m rip_cycles=200 ubase=0.9
+.include cells/culspike_channel.spice
+.include cells/encoder_core.spice
+.include benches/channel_fixture.spice
+
+vin ins 0 pwl(0 {ubase} 8m {ubase} 8.0001m {ubase+0.08} 8.0201m {ubase+0.08} 8.0202m {ubase})
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(spike) v(in) v(xdut.thr) v(xdut.vg) v(vref) v(xdut.xcore.ph2e) v($busy_node)
+tran 200n 16m 0 2u uic
+let busy = v($busy_node)
+wrdata jump_quiet.dat v(xdut.thr) v(in) v(spike) v(xdut.vg) v(vref) v(xdut.xcore.ph2e) busy
+alterparam rip=50m
+reset
+tran 200n 16m 0 2u uic
+let busy = v($busy_node)
+wrdata jump_ripple.dat v(xdut.thr) v(in) v(spike) v(xdut.vg) v(vref) v(xdut.xcore.ph2e) busy
+alterparam rip=0
+alterparam ubase=0.65
+reset
+tran 200n 16m 0 2u uic
+let busy = v($busy_node)
+wrdata jump_low.dat v(xdut.thr) v(in) v(spike) v(xdut.vg) v(vref) v(xdut.xcore.ph2e) busy
+alterparam ubase=1.15
+reset
+tran 200n 16m 0 2u uic
+let busy = v($busy_node)
+wrdata jump_high.dat v(xdut.thr) v(in) v(spike) v(xdut.vg) v(vref) v(xdut.xcore.ph2e) busy
+.endc

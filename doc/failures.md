@@ -86,12 +86,74 @@ simulator's own points from 20 to 25 ms was 0.41 uA (0.74 uW). Fix: window_mean 
 trapezoid rule over the simulator's points; a test with 10 ns pulses between
 2 us steps guards it.
 
-## Open: the leak OTA's slow mirrors delay the decay
-After a packet the threshold falls only 2.3 mV in its first 0.25 ms, where a
-single pole of 1.2 ms would give 9 mV; the decay fitted 30 to 300 us after ph2
-reads 4.9 ms while the 63% time is 1.39 ms (jump, tt). Cause, by estimate: the
-OTA's mirrors are sized for matching (hundreds of square micrometres of gate at
-about 1 nA), which puts a pole near 0.5 kHz inside the leak loop. Not fixed in
-this first cut; tau_d, read as the 63% time, is met. The event model has to
-carry this lag, or the mirrors get smaller units with the same total area
-spread over fewer series devices.
+## Leak loop: a second pole in the OTA's mirrors
+After a packet the threshold falls only 1.1 mV in its first 0.2 ms and then
+faster than one pole would: the decay fitted 30 to 300 us after ph2 reads
+3.6 ms while the 63% time is 1.19 ms, and the decay is 10% done 197 us later
+than a single pole of the same 63% time (jump, tt, lag_us). The OTA's mirrors
+are sized for matching (hundreds of square micrometres of gate at about
+1 nA), which puts a second pole inside the leak loop. It is kept: moving it
+above 5/tau_d would take mirrors a tenth the area, and the idle margin's
+mismatch budget. The jump bench prints lag_us and decay_undershoot_mv at every
+corner, and a row of the project's own holds the undershoot under 1 mV; the
+event model carries the lag.
+
+## Comparator: hysteresis lost at ss_cold, and an offset sigma over 5 mV
+The first cut's loads were w = 5 and 6, l = 1 um, with the same cross to
+diode ratio in both stages: 6.59 mV of hysteresis at ss_cold and an offset
+sigma of 5.07 mV (comp, 30 samples at tt). Probing each stage alone showed
+10 mV of window in the nmos-pair stage and 26 mV in the pmos-pair stage at
+the same ratio, and at l = 1 um the pmos loads' output conductance cut the
+nmos stage's window further at ss_cold. With equal tails the two windows
+partly cancelled. A second cut with l = 2 um loads of unequal width (cross
+w = 7.8 against diode w = 6) read 12.0 / 11.3 / 12.8 mV (tt / ss_cold /
+ff_hot), but the layout showed that most of that window came from a step
+between the models' width bins: the same ratio drawn as fingers of 3 and
+3.9 um gave 5.4 mV on the schematic. Fix: every load and mirror of both
+stages is built from identical w = 1.2, l = 2 um units, 5 diode against 6
+cross units a side, so the ratio is exact in any bin; a 40 nA tail on the
+nmos stage against 30 nA on the pmos stage, so that one stage decides the
+trip points near 0.9 V; 12 um2 pairs. On the schematic: 11.5 / 10.4 /
+13.2 mV, delay 10.3 / 11.1 / 9.4 us, offset sigma 2.25 mV over 30 samples
+(`signoff sim` of comp, 2026-12-22). Under mismatch the window spreads from
+5.8 to 13.3 mV over the 30 samples; no row holds the window under mismatch.
+
+## Pulse generator: a set pulse that ended itself
+The busy latch disarmed itself through armed a few gate delays after it was
+set, so the set pulse lasted nanoseconds. With a 300 mV, 100 Hz burst at
+ff_hot the simulator stepped over it and left busy at 0.97 V, and the channel
+never fired again. Fix: the arm ramp is driven from start_n, the copy of busy
+delayed by the start ramp, so the set is held about 0.6 us.
+
+## Pulse generator: a reset that ended itself, again
+The refractory ramp was refilled as soon as busy began to fall, which ended
+the reset; at ff_hot a 0.5 us step then left busy and busy_n both at 0.83 V
+for 390 us (slow_burst). Fix: during the reset a 40 nA source lifts the ramp
+to the sensor's release, so the reset lasts about 2 us whatever busy does, and
+the ramp is refilled fast only after the reset; rearming waits about 7 us.
+The regenerative hold conducts during the longer reset, so the firing charge
+rose from 4.3 to 7.1 pC at tt (pulse).
+
+## The idle latch landed on its metastable point
+With no set or reset at all, a 2 us time step at the default reltol of 1e-3
+moved the idle latch from busy = 0 to busy = busy_n = 0.83 V at ff_hot
+(slow_burst, 46.6 us); the same run with a 0.5 us maximum step or with
+reltol = 1e-4 does not. Fix: reltol = 1e-4 in every run, and busy_mid_us
+(longest time busy sits between 20% and 80% of vdd) is printed by the channel,
+jump, ripple and slow_burst benches and held under 1 us by rows of the
+project's own. The tt channel run takes 231 s of CPU, against 192 s.
+
+## Pulse generator: leakage at ff_hot
+The pulse generator drew 179 nA while idle at ff_hot (2.1 nA at tt), every
+internal node at a rail: leakage of minimum-length logic at 70 C. Fix: l =
+0.5 um for every logic device; 0.16 nA at ff_hot with the phase timing within
+5% (pulse).
+
+## Pulse generator: a spike at power-up
+With trig held low the pulse bench counted one spike during the supply ramp
+at ss_cold (and at tt once the logic was l = 0.5 um): the start ramp began at
+0 V, so start was high and start_n low while lead_done fell, and p2 rose. Fix:
+the start ramp's capacitor returns to vdd, and start_n and spike_n carry a
+MOS capacitor to vdd, so the supply ramp leaves the generator idle. The other
+ramps stay returned to vss, so that a supply ripple edge can't step a ramp
+across its sensor.
