@@ -27,6 +27,7 @@ layout:
 signoff: layout
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run $(CORE)
+	$(PYTHON) tools/check_core_rows $(CORE) build/signoff/encoder_core/spec/values.csv
 
 pending:
 	@echo "open items (signoff/pending):"

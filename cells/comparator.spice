@@ -14,7 +14,7 @@ xtn2 tn nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.14 as=0.14 pd=1.28 ps=1.
 xtn3 tn nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.14 as=0.14 pd=1.28 ps=1.28   $ same unit as xtn1
 xtn4 tn nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.14 as=0.29 pd=1.28 ps=2.58   $ same unit as xtn1
 xtn5 tn nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.14 as=0.29 pd=1.28 ps=2.58   $ same unit as xtn1
-xmn1 a inp tn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=0.84 as=0.84 pd=7.12 ps=7.12   $ 12 um2, offset sigma 2.3 mV in all
+xmn1 a inp tn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=0.84 as=0.84 pd=7.12 ps=7.12   $ 12 um2, offset sigma 2.5 mV in all
 xmn2 b inn tn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=0.84 as=0.84 pd=7.12 ps=7.12   $ sized as xmn1
 xpad1 a a vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=2 ad=0.168 as=0.168 pd=1.48 ps=1.48   $ load diode, five units
 xpad2 a a vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=2 ad=0.168 as=0.168 pd=1.48 ps=1.48   $ same unit as xpad1

@@ -36,9 +36,9 @@ with ``signoff sim`` at tt on the same day.
      - critical
      - Tail near 1.5 nA (stacked unit devices from the nb_ota line); τd budget
        redone with κ².
-     - jump (tau_ms) at every corner, 1.29 to 1.51 ms; ota (gm_ns, tau_ms). The slow-and-hot and
-       fast-and-cold crossing runs are not yet covered; they come with the
-       corner work.
+     - jump (tau_ms) at every corner, 1.13 to 1.32 ms in the CI run of commit
+       92c4198 (extracted leaves); ota (gm_ns, tau_ms); the slow-and-hot and
+       fast-and-cold crossings in doc/crossings.md.
    * - 3. Leak OTA headroom at ss_cold
      - Pair, diode and tail need about 0.95 V with plain nfet_01v8 at tt and
        0.1 V more at ss_cold, against an input centred at 0.9 V: the OTA is off
@@ -47,8 +47,8 @@ with ``signoff sim`` at tt on the same day.
      - nfet_01v8_lvt pair and diodes; on at a common mode of 0.9 to 1.0 V at
        every corner.
      - idle (margin_mv) and jump (tau_ms) at ss_cold run in every
-       ``signoff run``: margin 39.9 mV and τd 1.51 ms at ss_cold, both met. The
-       slow-and-cold crossing run is not yet covered (corner work).
+       ``signoff run``: margin 39.85 mV and τd 1.32 ms at ss_cold in the CI run
+       of commit 92c4198; the slow crossings in doc/crossings.md.
    * - 4. Idle margin's mismatch budget counted only the input pair
      - Diodes count ×1/κ and each mirror's error 1.7 mV a percent; devices of
        2.5 to 32 µm² give σVm of 11 to 20 mV, so ten samples all inside 30 to
@@ -57,8 +57,9 @@ with ``signoff sim`` at tt on the same day.
      - σVm ≤ 3 mV over pair, diodes and mirrors (PMOS mirrors ≥ 500 µm², NMOS
        ≥ 170 µm², pair and diodes ≥ 25 µm²); Vm centred at 42 mV.
      - idle_margin_mismatch (10 samples of idle) runs in every
-       ``signoff run``: 40.3 to 46.3 mV over the ten samples, met. The σVm
-       budget itself is not yet checked by its own run (mismatch work).
+       ``signoff run``: 41.96 to 45.65 mV over the ten samples in the CI run of
+       commit 92c4198, a standard deviation of 1.3 mV, inside the σVm
+       budget of 3 mV (ten samples only; no run of its own).
    * - 5. The packet's 0.4 V dip and the integrator's recovery
      - At the A edge vg and x dip by about 0.4 V; a class-A pull-up of 110 nA
        needs 4.6 µs to slew and 2 to 4 µs to settle, more than a 7 µs ph2, and
@@ -70,10 +71,15 @@ with ``signoff sim`` at tt on the same day.
        (7.1%).
      - jump (v0_mv, v0_ripple_mv, vg_error_mv), intloop (pm_deg, hold and
        packet phases, the packet phase with the boost on) at every corner;
-       v0_mismatch (10 samples). V0 49.7 / 49.1 / 49.8 mV; vg_error 1.1 / 1.5 /
-       2.0 mV, and 2.9 mV at ss_cold under ripple, over the 2.5 mV budget
-       (corner work); phase margin 70.8° at worst; V0 48.2 to 51.2 mV over the
-       mismatch samples.
+       v0_mismatch (10 samples). In the CI run of commit 92c4198 (extracted
+       leaves): V0 49.55 / 49.51 / 49.65 mV; phase margin 70.6° at worst; V0
+       47.48 to 51.23 mV over the mismatch samples. vg is 1.5 / 1.2 / 3.3 mV
+       from vref when ph2e opens, and 1.6 / 3.6 / 4.2 mV under ripple, over the
+       plan's 2.5 mV at ff_hot and under ripple. The V0 sum is restated with
+       the measured figure: 4.2 mV of vg error is 0.84% of V0 (Cs·Δvg against
+       Cs·vref), not 0.5%, so the worst-case sum is 7.4% against 12%; the
+       ripple line (2%) is measured directly as v0_ripple, within 1.2% of v0
+       at every corner.
    * - 6. Crowbar current in the pulse generator
      - Timing ramps of 0.03 to 0.1 V/µs through minimum gates conduct 10 to
        30 µA for microseconds: about 180 pC a spike, 1.7 µW in all.
@@ -138,5 +144,93 @@ kept here in the project's own words, with how it stands.
      - Rule for the drawn core: jump (v0_mv, v0_ripple_mv) and ripple run at
        every corner on the extracted netlist of the whole encoder_core, with
        only leak_ota and bias_tree as schematics, under the same limits.
-     - Not yet covered: the core is not drawn. The rule stands on the pending
-       list under extracted_core_rows and comes with the layout.
+     - signoff/encoder_core.toml extracts encoder_core flat with its wiring
+       (DRC, LVS and extraction pass) and runs jump and ripple on it at every
+       corner: V0 49.42 to 49.61 mV, 49.21 to 49.50 mV under ripple, no spike
+       under ripple, in the CI run of commit 92c4198. signoff refuses these rows
+       while bias_tree and leak_ota have no layout, so they stand on
+       signoff/pending with a 'tool:' reason, and tools/check_core_rows holds
+       them to their limits in ``make test``.
+
+Third review: the changed plan and the first cut
+------------------------------------------------
+
+The plan's sections on the layout, the crossings, the faults and the model
+were rewritten after the first cut was measured, and read again with the
+specification, the locked limits and the landed netlists (findings 10 to
+12). The first cut's netlists and waveforms were then read at every corner
+(findings 13 to 16). Figures in the last column are from the run named
+there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 28 8 22 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10. τd misses its row at the slow-hot crossing
+     - τd scales with UT and C at a fixed mirrored tail: the first cut read
+       1.512 ms at ss_cold and 1.704 ms at ss, 1.62 V, 70 C with cap high.
+     - major
+     - leak_ota's tail from 11 stacked units in place of 13: τd 1.209 ms at tt.
+     - jump at every corner in the CI run of commit 92c4198 (2026-12-22, 23:13 UTC): 1.209 / 1.321 /
+       1.128 ms (extracted leaves); the nine crossings of
+       crossings/crossings.toml, recorded in doc/crossings.md.
+   * - 11. Circuit faults stop reaching the simulated netlist once drawn
+     - A patch to cells/comparator.spice alone no longer changes what comp
+       simulates once the comparator has its layout key.
+     - major
+     - Each circuit fault patches the schematic and the layout script, and the
+       fault entry rebuilds the GDS with ``make layout``.
+     - The fault comparator_no_hysteresis in signoff/culspike.toml (24 cross
+       units leave both files; LVS still matches and hysteresis reads 0.61 mV
+       at tt on the patched copy's extraction).
+   * - 12. MIM plate order against the kit
+     - Drawn with met3 on A and x, a schematic written ``a b`` and ``x vg``
+       reverses all 22 units in LVS.
+     - major
+     - cap_array writes the top plate first (``b a``, ``vg x``); the Miller
+       capacitor is ``n1 out``, met3 on the driven output.
+     - LVS of encoder_core in signoff/encoder_core.toml; v0 on the extracted
+       core.
+   * - 13. The busy latch parks at its metastable point
+     - The set pulse ended itself a few gate delays after busy rose; later the
+       reset did the same, and at the default reltol a 2 µs step landed the
+       idle latch on its metastable point with no input at all (slow_burst,
+       ff_hot: 390 µs at mid-rail).
+     - critical
+     - Disarm from start_n (set held about 0.6 µs); the reset held by a 40 nA
+       lift of the refractory ramp (about 2 µs) and the ramp refilled only
+       after it; reltol = 1e-4 in every run.
+     - busy_mid_us on channel, jump, ripple and slow_burst, held under 1 µs by
+       the project's rows busy_settles_*: at most 0.16 µs at every corner in
+       the CI run of commit 92c4198 (2026-12-22, 23:13 UTC); slow_burst's own onset and offset rows: 9 / 9 / 8
+       and 0 spikes. Open: slow_burst at ff_hot still parks busy at 0.82 V for
+       7.5 ms with the extracted pulse_gen (signoff/pending).
+   * - 14. Leakage of the pulse generator at ff_hot
+     - 179 nA static at ff_hot with every node at a rail.
+     - major
+     - Logic at l = 0.5 µm; the start ramp's capacitor returned to vdd and MOS
+       capacitors on start_n and spike_n for a certain power-up state.
+     - The project's rows pulse_idle_current (at most 20 nA) and
+       pulse_power_up (no spike with trig low): 0.098 / 0.082 / 0.167 nA and
+       no spike in the CI run of commit 92c4198 (2026-12-22, 23:13 UTC).
+   * - 15. Leak loop dynamics
+     - The OTA's mirror pole delays the decay's start; at ss_cold x overshot
+       about 30 mV after power-up.
+     - minor
+     - The pole is kept (moving it would cost the idle margin's matching);
+       the jump bench prints lag_us and decay_undershoot_mv, idle prints
+       settle_ms; the model is to carry τp ≈ lag.
+     - The project's row decay_undershoot (at most 1 mV): 0.10 / 0.002 /
+       0.44 mV; lag 202 / 206 / 199 µs; settle 1.6 / 4.5 / 2.8 ms; in
+       the CI run of commit 92c4198 (2026-12-22, 23:13 UTC).
+   * - 16. V0 against the threshold level
+     - V0 was read only near x = 0.94 V.
+     - minor
+     - jump repeats the quiet run at u = 0.65 and 1.15 V.
+     - v0_low_mv and v0_high_mv at every corner: 49.40 to 49.72 mV in
+       the CI run of commit 92c4198 (2026-12-22, 23:13 UTC).

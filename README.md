@@ -6,10 +6,10 @@ follows one bandpass output u of the microcontroller's audio front end, centred 
 0.9 V, with a threshold x. When u passes x the comparator fires, and a switched
 capacitor moves a charge packet into the integrator, so x jumps by
 V0 = Vref·Cs/C, designed for 50 mV; between spikes a leak OTA pulls x back toward
-u + Vm (Vm designed for 42 mV) with a time constant τd (designed for 1.15 ms). A window counter counts
+u + Vm (Vm designed for 42 mV) with a time constant τd (designed for 1.17 ms). A window counter counts
 spikes in 10 ms windows and flags speech onsets (at least 4 spikes) and offsets
-(at most 1). In the run under Results, the schematic draws 0.70 µW at typical
-during a burst.
+(at most 1). In the run under Results, the channel draws 0.875 µW at typical
+during a burst (extracted leaves).
 
 ## Block diagram
 
@@ -31,81 +31,139 @@ cells/ holds one hand-written SPICE subcircuit per block: the leaves bias_tree,
 comparator, pulse_gen, packet_switches, integrator_amp, cap_array and leak_ota, and
 the levels encoder_core (comparator, pulse_gen, packet_switches, integrator_amp,
 cap_array) and culspike_channel (encoder_core, leak_ota, bias_tree). benches/ holds
-plain ngspice decks and benches/post the project's readers of their output.
+plain ngspice decks and benches/post the project's readers of their output. layout/
+holds the klayout.db scripts that draw the core: devices.py (one function a device
+kind), one script a leaf, encoder_core.py (placement and wiring) and draw_core.py,
+the entry that `make layout` runs into build/gds.
+
+## Layout
+
+The core (comparator, pulse_gen, packet_switches, integrator_amp and cap_array,
+wired as encoder_core) is drawn from kit layers by the scripts in layout/. The
+capacitor array is a 4 x 6 array of 0.5 pF MIM units with the two Cs units on one
+diagonal of the centre and a ring of dummy strips at its edge; the switches sit under
+the array's B exit, with A leaving one column away and the phases entering from the
+far side. doc/encoder_core_layout.png is drawn by layout/plot_core.py.
+
+| cell | size (um) | area (um2) |
+|---|---|---|
+| comparator | 33.62 x 48.02 | 1,614 |
+| pulse_gen | 75.92 x 32.56 | 2,472 |
+| packet_switches | 9.37 x 7.85 | 74 |
+| integrator_amp | 49.06 x 19.85 | 974 |
+| cap_array | 114.66 x 79.14 | 9,074 |
+| encoder_core | 158.91 x 122.80 | 19,515 |
+
+The sizes are the bounding boxes of build/gds/CELL.gds as the scripts draw them on
+2026-12-22; encoder_core's area is also the figure encoder_core.area_um2 of
+`signoff run signoff/encoder_core.toml`.
+
+Two configurations sign the design off. signoff/culspike.toml holds every locked row
+and simulates the five drawn leaves as extracted from their layouts, with bias_tree,
+leak_ota and the levels above as schematics. signoff/encoder_core.toml extracts the
+whole core flat, the wiring between the leaves included, checks it in Magic's and
+KLayout's DRC and netgen's LVS, and holds the project's own v0, v0_ripple and
+ripple_quiet rows on it at every corner.
 
 ## Results
 
-Every locked row of the specification. Figures are from the schematic (first-cut
-transistors with estimated wire loads; nothing is drawn or extracted yet), from the
-run `signoff run signoff/culspike.toml` of 2026-12-22 at 16:22 UTC, whose only
-failures are the rows now on signoff/pending; the CI run under Timings repeated it
-with the list in place, ended SIGNOFF OPEN and printed the same failing figures. Mismatch rows give the range of
-their samples at tt. Rows marked "extracted core" in the specification are met on
-the schematic only until the core is drawn.
+Every locked row of the specification, from the CI run of commit 92c4198 (.ci/run in
+a fresh clone, 2026-12-22, 23:13 UTC). In signoff/culspike.toml the five drawn leaves
+(comparator, pulse_gen, packet_switches, integrator_amp, cap_array) are simulated as
+extracted from their layouts (capacitance only) and bias_tree, leak_ota and the
+wiring of the levels above are schematics; signoff's table says "met on the
+schematic" for every row, since each bench holds at least one schematic block, and
+its notes name bias_tree and leak_ota as the only blocks without extraction.
+"extracted leaves" below means that run; "extracted core" means the flat extraction
+of the whole encoder_core with its wiring in `signoff run signoff/encoder_core.toml`
+of the same CI run. Mismatch rows give the range of their samples at tt.
 
-| row | limit | tt | ss_cold | ff_hot | status |
+| row | limit | tt | ss_cold | ff_hot | source, status |
 |---|---|---|---|---|---|
-| v0 (extracted core) | 44 to 56 mV | 49.71 | 49.12 | 49.75 | met, schematic |
-| v0_ripple (extracted core) | 44 to 56 mV | 49.45 | 48.83 | 49.60 | met, schematic |
-| v0_mismatch | 44 to 56 mV, 10 samples | 48.19 to 51.18 | | | met, schematic |
-| tau_d | 0.8 to 1.7 ms | 1.388 | 1.512 | 1.292 | met, schematic |
-| idle_margin | 30 to 60 mV | 44.02 | 39.92 | 51.04 | met, schematic |
-| idle_margin_mismatch | 30 to 60 mV, 10 samples | 40.35 to 46.30 | | | met, schematic |
-| startup | ≤ 0 spikes | 0 | 0 | 0 | met, schematic |
-| comp_delay | ≤ 15 µs | 7.13 | 8.12 | 6.94 | met, schematic |
-| hysteresis | 7 to 17 mV | 9.58 | **6.59** | 9.61 | pending (ss_cold) |
-| offset_sigma | σ ≤ 5 mV, 30 samples | **5.07** | | | pending |
-| ripple_quiet (extracted core) | ≤ 0 spikes | 0 | 0 | 0 | met, schematic |
-| ripple_quiet_200mv (stretch) | ≤ 0 spikes | 0 | 0 | 0 | met, schematic |
-| integrator_stability | ≥ 60° | 71.8 | 72.9 | 70.8 | met, schematic |
-| onset_typical | ≥ 4 spikes, tt | 14 | | | met, schematic |
-| offset_typical | ≤ 1 spike, tt | 0 | | | met, schematic |
-| onset_every_corner | ≥ 4 spikes | 14 | 12 | 16 | met, schematic |
-| offset_every_corner | ≤ 1 spike | 0 | 0 | 0 | met, schematic |
-| flags | ≤ 0 windows | not built | | | pending |
-| power | ≤ 1.5 µW, tt | 0.701 | | | met, schematic |
-| onset_small_burst (stretch) | ≥ 4 spikes | 10 | 9 | 9 | met, schematic |
-| model_agreement | ≤ 1 spike | not built | | | pending |
-| logic_bench | ≤ 0 failures | not built | | | pending |
-| logic_reset | ≤ 0 outputs | not built | | | pending |
-| flow_setup_slack | ≥ 0 ns | not built | | | pending |
-| flow_hold_slack | ≥ 0 ns | not built | | | pending |
-| flow_routed | ≤ 0 violations | not built | | | pending |
+| v0 | 44 to 56 mV | 49.55 | 49.51 | 49.65 | extracted leaves, met |
+| v0 on the core | 44 to 56 mV | 49.54 | 49.42 | 49.61 | extracted core, met (pending: tool) |
+| v0_ripple | 44 to 56 mV | 49.31 | 49.67 | 49.08 | extracted leaves, met |
+| v0_ripple on the core | 44 to 56 mV | 49.29 | 49.21 | 49.50 | extracted core, met (pending: tool) |
+| v0_mismatch | 44 to 56 mV, 10 samples | 47.48 to 51.23 | | | extracted leaves, met |
+| tau_d | 0.8 to 1.7 ms | 1.209 | 1.321 | 1.128 | extracted leaves, met |
+| idle_margin | 30 to 60 mV | 43.93 | 39.85 | 50.85 | extracted leaves, met |
+| idle_margin_mismatch | 30 to 60 mV, 10 samples | 41.96 to 45.65 | | | extracted leaves, met |
+| startup | no spike | 0 | 0 | 0 | extracted leaves, met |
+| comp_delay | at most 15 us | 10.89 | 11.67 | 10.08 | extracted comparator, met |
+| hysteresis | 7 to 17 mV | 11.46 | 10.34 | 12.99 | extracted comparator, met |
+| offset_sigma | sigma at most 5 mV, 30 samples | 2.53 | | | extracted comparator, met |
+| ripple_quiet | no spike | 0 | 0 | 0 | extracted leaves, met |
+| ripple_quiet on the core | no spike | 0 | 0 | 0 | extracted core, met (pending: tool) |
+| ripple_quiet_200mv (stretch) | no spike | 0 | 0 | 0 | extracted leaves, met |
+| integrator_stability | at least 60 deg | 71.5 | 72.6 | 70.6 | extracted leaves, met |
+| onset_typical | at least 4 spikes, tt | 17 | | | extracted leaves, met |
+| offset_typical | at most 1 spike, tt | 0 | | | extracted leaves, met |
+| onset_every_corner | at least 4 spikes | 17 | 13 | 18 | extracted leaves, met |
+| offset_every_corner | at most 1 spike | 0 | 0 | 0 | extracted leaves, met |
+| flags | no window | not built | | | pending |
+| power | at most 1.5 uW, tt | 0.875 | | | extracted leaves, met |
+| onset_small_burst (stretch) | at least 4 spikes | 10 | 10 | 10 | extracted leaves, met |
+| model_agreement | at most 1 spike | not built | | | pending |
+| logic_bench, logic_reset | none | not built | | | pending |
+| flow_setup_slack, flow_hold_slack, flow_routed | | not built | | | pending |
 
-Other figures of the same run, not rows of their own: vg is within 1.12 / 1.50 /
-2.02 mV of vref when ph2e opens without ripple and 1.79 / 2.89 / 1.82 mV under
-ripple (tt / ss_cold / ff_hot; the plan's budget is 2.5 mV, so ss_cold under ripple
-is over it); the supply charge per spike is 8.1 / 4.9 / 12.9 pC; the channel's power
-is 0.575 µW at ss_cold and 1.24 µW at ff_hot. Known weaknesses and every design
-failure met so far are in doc/failures.md; the design review and what covers each
-of its findings are in doc/design_review.rst.
+The project's own rows in the same run: busy_mid_us (longest time the busy latch
+sits between 20% and 80% of vdd) is at most 0.16 us in the channel, jump and ripple
+benches at every corner; slow_burst (300 mV, 100 Hz) gives 9 / 9 / 8 spikes in its
+onset window and none after; the pulse generator idles at 0.098 / 0.082 / 0.167 nA
+with no spike at power-up; the decay after a packet undershoots its final level by
+at most 0.44 mV (ff_hot). slow_burst at ff_hot also shows the busy latch parked at
+0.82 V for 7.5 ms, a failure still open (signoff/pending, doc/failures.md).
 
-signoff/pending lists what is not met or not built yet, with its reason: the two
-comparator rows above, the window counter and its rows, the model, the drawn core
-(and with it the rule that the extracted-core rows run on the extracted
-encoder_core), the four planted faults of the plan and the datasheet.
+Other figures of that run (tt / ss_cold / ff_hot, extracted leaves): V0 at u = 0.65
+and 1.15 V reads 49.54 and 49.55 / 49.41 and 49.40 / 49.61 and 49.72 mV; the decay
+is 10% done 202 / 206 / 199 us later than a single pole of the same 63% time
+(lag_us, the leak loop's second time constant for the model); x settles within
+5 mV 1.6 / 4.5 / 2.8 ms after power-up (idle); vg is within 1.5 / 1.2 / 3.3 mV of
+vref when ph2e opens, and 1.6 / 3.6 / 4.2 mV under ripple; the channel draws
+0.72 uW at ss_cold and 1.11 uW at ff_hot, and 14 / 11 / 21 pC of supply charge a
+spike. The comparator draws 155 nA at tt. Known weaknesses and every design failure
+met so far are in doc/failures.md; the design reviews and what covers each finding
+are in doc/design_review.rst; the crossings are in doc/crossings.md.
+
+signoff/pending lists what is not met or not built yet, with its reason: the
+extracted-core rows that signoff refuses while bias_tree and leak_ota have no layout
+(tools/check_core_rows holds them to their limits instead), the busy latch in
+slow_burst at ff_hot, the window counter and its rows, the model, the two faults
+that come with those, and the datasheet.
 
 ## Use
 
-    make          # the channel bench at tt: prints its figures (about 3 minutes)
-    make test     # what CI runs: unit tests, signoff run signoff/culspike.toml, the pending list
+    make          # the channel bench at tt: prints its figures (about 4 minutes)
+    make layout   # the drawn core into build/gds (seconds)
+    make test     # what CI runs: unit tests, the layout, signoff run of both
+                  # configurations, the pending list
     make bench BENCH=jump CORNER=ss_cold    # one bench at one corner
+    make crossings   # outside CI: each block's shortest bench at the nine crossings
 
 The project needs these tools: `signoff` (the sign-off command, which judges every
-row), ngspice, the SKY130 kit under $PDK_ROOT, make, and python3 with numpy and
-pytest (.ci/run installs make and the Python packages). Only a run whose last line
-is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
-signoff/pending, and that is what CI accepts while the design is being built.
+row, and runs Magic, netgen and KLayout for DRC, LVS and extraction), ngspice, the
+SKY130 kit under $PDK_ROOT, make, python3 with numpy and pytest, and the klayout
+Python module (.ci/run installs make, the Python packages and, where $PYTHON_EXE
+lacks it, klayout). Only a run whose last line is SIGNOFF PASS is signed off;
+SIGNOFF OPEN means that everything that failed is on signoff/pending, and that is
+what CI accepts while the design is being built.
 
 ## Timings
 
 - The tt channel run (`signoff sim signoff/culspike.toml channel --corner tt
-  --samples 0`, 80 ms of transient) took 192 s of CPU time (191 s user, 0.8 s
-  system; one ngspice thread), measured with /usr/bin/time on 2026-12-22.
-- The whole `signoff run signoff/culspike.toml` took 8 min 39 s wall and 59 min
-  CPU on the 8 cores of this machine (2026-12-22, 16:22 UTC).
-- The whole CI run (.ci/run from a fresh clone, with an empty HOME) took 7 min 6 s
-  wall and 52 min 50 s CPU, of which `make test` took 424 s (2026-12-22, 16:50
-  UTC, with nothing else running); an earlier run that shared the cores with
-  other simulations took 10 min 6 s. Both ended SIGNOFF OPEN, with every failure
-  on signoff/pending. CI aims at 30 minutes on 8 cores.
+  --samples 0`, 80 ms of transient, schematic leaves, reltol 1e-4) took 231 s of
+  CPU time (one ngspice thread), measured with /usr/bin/time on 2026-12-22; 192 s
+  at the default reltol before.
+- The CI run of commit 92c4198 (.ci/run in a fresh clone beside a copy of the
+  shared folder, with an empty HOME, 2026-12-22 from 23:13 UTC) took 33 min 48 s
+  wall and 233 min 27 s CPU (232 min 20 s user, 1 min 7 s system) on the 8 cores
+  of this machine, while the crossing runs shared the cores at low priority. Of
+  that, `signoff run signoff/culspike.toml` spent 1598 s on its rows and 132 s on
+  its fault, and `signoff run signoff/encoder_core.toml` 286 s on its rows. That run
+  ended SIGNOFF OPEN for culspike and, before the 'tool:' rows of encoder_core
+  were on signoff/pending, SIGNOFF FAIL for encoder_core; the figures in Results are
+  from it. On a machine of 2 cores the same CPU time would take about two hours,
+  at the 120-minute cut of a CI run: the mismatch samples (10 jump runs of four
+  transients each and 10 idle runs) are the largest share. CI aims at 30 minutes
+  on 8 cores.

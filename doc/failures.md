@@ -111,12 +111,15 @@ ff_hot), but the layout showed that most of that window came from a step
 between the models' width bins: the same ratio drawn as fingers of 3 and
 3.9 um gave 5.4 mV on the schematic. Fix: every load and mirror of both
 stages is built from identical w = 1.2, l = 2 um units, 5 diode against 6
-cross units a side, so the ratio is exact in any bin; a 40 nA tail on the
-nmos stage against 30 nA on the pmos stage, so that one stage decides the
-trip points near 0.9 V; 12 um2 pairs. On the schematic: 11.5 / 10.4 /
-13.2 mV, delay 10.3 / 11.1 / 9.4 us, offset sigma 2.25 mV over 30 samples
-(`signoff sim` of comp, 2026-12-22). Under mismatch the window spreads from
-5.8 to 13.3 mV over the 30 samples; no row holds the window under mismatch.
+cross units a side, so the ratio is exact in any bin; 12 um2 pairs. Drawn with
+40 and 30 nA tails, the units' wiring brought the extracted delay to 13.9 us
+at ss_cold, 7% under the limit, so the tails are 50 nA on the nmos stage and
+40 nA on the pmos stage (the nmos stage still decides the trip points near
+0.9 V). On the extracted comparator in the CI run of commit 92c4198: 11.46 /
+10.34 / 12.99 mV (tt / ss_cold / ff_hot), delay 10.89 / 11.67 / 10.08 us,
+offset sigma 2.53 mV over 30 samples, 155 nA at tt. On the schematic with the
+40 and 30 nA tails the window spread from 5.8 to 13.3 mV over the 30 mismatch
+samples; no row holds the window under mismatch.
 
 ## Pulse generator: a set pulse that ended itself
 The busy latch disarmed itself through armed a few gate delays after it was
@@ -157,3 +160,14 @@ the start ramp's capacitor returns to vdd, and start_n and spike_n carry a
 MOS capacitor to vdd, so the supply ramp leaves the generator idle. The other
 ramps stay returned to vss, so that a supply ripple edge can't step a ramp
 across its sensor.
+
+## Open: the busy latch still parks in the extracted pulse generator
+With the extracted pulse generator, slow_burst at ff_hot leaves busy at 0.82 V
+for 7.5 ms from 26.38 ms (busy_mid_us = 7491, in the CI run of 2026-12-22 at
+23:13 UTC); the burst's onset (8 spikes) and offset (0) rows still pass, and
+busy_mid_us stays under 0.2 us in the channel, jump and ripple benches at every
+corner and in slow_burst at tt and ss_cold. The fall of busy to 0.82 V comes
+within 0.2 us after a 2 us time step, at a refractory reset, so the reset that
+the refractory lift should hold for microseconds is again stepped over in the
+extracted netlist. Not fixed yet: it stands on signoff/pending, and slow_burst's
+busy_mid_us has no row of its own until it is.
