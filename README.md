@@ -129,7 +129,8 @@ are in doc/design_review.rst; the crossings are in doc/crossings.md.
 signoff/pending lists what is not met or not built yet, with its reason: the
 extracted-core rows that signoff refuses while bias_tree and leak_ota have no layout
 (tools/check_core_rows holds them to their limits instead), the busy latch in
-slow_burst at ff_hot, the window counter and its rows, the model, the two faults
+slow_burst at ff_hot, the pulse generator's early refiring and long ph2 at four
+crossings (doc/crossings.md), the window counter and its rows, the model, the two faults
 that come with those, and the datasheet.
 
 ## Use

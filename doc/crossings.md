@@ -46,4 +46,50 @@ comparator alone with both inputs at 1.19 V there trips with 13.3 us of delay an
 
 ## Second run: the design as committed (2026-12-22, from 23:14 UTC)
 
-SECOND_RUN
+`make crossings` on commit 3f17bad's design (the unit-load comparator with 50 and
+40 nA tails, every leaf drawn and extracted), while the CI run shared the cores.
+Every row that ran is met:
+
+| crossing | hysteresis (mV) | comp_delay (us) | idle_margin (mV) | startup | integrator pm (deg) | pulse_gen idle (nA) | power-up spikes |
+|---|---|---|---|---|---|---|---|
+| ss_hot_low | 12.76 | 11.07 | 50.54 | 0 | 71.98 | 0.103 | 0 |
+| ff_hot_low | 12.66 | 10.45 | 50.85 | 0 | 70.56 | 0.128 | 0 |
+| ff_cold_high | 10.81 | 10.49 | 40.15 | 0 | 71.05 | 0.118 | 0 |
+| sf_cold_low | 9.94 | 11.39 | 40.19 | 0 | 71.50 | 0.082 | 0 |
+| sf_hot_high | 13.00 | 10.22 | 50.90 | 0 | 70.98 | 0.220 | 0 |
+| fs_cold_low | 10.45 | 11.46 | 39.79 | 0 | 73.07 | 0.081 | 0 |
+| fs_hot_high | 13.21 | 10.44 | 50.56 | 0 | 76.42 | 0.135 | 0 |
+| ss_cold_passives_low | 10.34 | 11.71 | 39.85 | 0 | 70.44 | 0.082 | 0 |
+| ff_hot_passives_high | 13.08 | 10.00 | 50.85 | 0 | 72.62 | 0.167 | 0 |
+
+The pulse bench's timing at the crossings, which no row reads:
+
+| crossing | ph2 (us) | refractory (us) | non-overlap (ns) | ph2e lead (ns) | ph1e early (ns) | spikes in 300 us held |
+|---|---|---|---|---|---|---|
+| ss_hot_low | 14.69 | 52.6 | 362 | 921 | 190 | 7 |
+| ff_hot_low | 12.48 | 43.6 | 273 | 717 | 136 | **13** |
+| ff_cold_high | 14.70 | 50.7 | 287 | 831 | 140 | 7 |
+| sf_cold_low | 13.75 | 48.8 | 367 | 945 | 194 | 8 |
+| sf_hot_high | 16.78 | 58.1 | 359 | 969 | 183 | 6 |
+| fs_cold_low | 12.79 | 45.8 | 307 | 806 | 153 | **13** |
+| fs_hot_high | 15.86 | 55.4 | 307 | 847 | 148 | 6 |
+| ss_cold_passives_low | 11.93 | 42.6 | 300 | 784 | 154 | **14** |
+| ff_hot_passives_high | **18.10** | 63.0 | 380 | 1028 | 194 | 5 |
+
+Two failures of the pulse generator show here, not mended yet and listed on
+signoff/pending:
+
+- At ff_hot_low, fs_cold_low and ss_cold_passives_low it fires 13 or 14 times
+  during the 300 us of held trigger, where the refractory time allows 7. The
+  first two firings are a refractory time apart, so later firings come early.
+  This is probably the race that the layout showed between the rearm (about 7 us
+  after busy falls) and the refill of the refractory ramp: a ramp rearmed before
+  it is refilled gives a short refractory time.
+- At ff_hot_passives_high ph2 lasts 18.1 us, over the plan's 10 to 16 us; the
+  refractory time (63 us) is still inside 30 to 70 us.
+
+The ota bench did not run in this configuration: it has no row there, and the
+configuration runs only the benches that its rows read. Its figures at the three
+corners come from the CI run.
+
+JUMP_RESULTS
