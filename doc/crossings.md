@@ -92,4 +92,26 @@ The ota bench did not run in this configuration: it has no row there, and the
 configuration runs only the benches that its rows read. Its figures at the three
 corners come from the CI run.
 
-JUMP_RESULTS
+jump ran past its 30-minute time-out at every crossing while the cores were
+shared, so it was run again at each crossing on its own (`signoff sim
+crossings/crossings.toml jump --corner CROSSING`, 2026-12-22, 23:59 UTC, nine at
+once; the bench now sets a 60-minute time-out). Every figure is inside its limit:
+
+| crossing | tau_d (ms) | v0 (mV) | v0 under ripple (mV) | v0 at u = 0.65 / 1.15 V (mV) | undershoot (mV) | lag (us) | vg error, quiet / ripple (mV) |
+|---|---|---|---|---|---|---|---|
+| ss_hot_low | 1.483 | 49.58 | 49.22 | 49.49 / 49.47 | 0.000 | 237 | 1.6 / 2.6 |
+| ff_hot_low | 1.209 | 49.58 | 49.26 | 49.66 / 49.60 | 0.40 | 219 | 3.4 / 1.3 |
+| ff_cold_high | 1.004 | 49.58 | 49.87 | 49.59 / 49.59 | 0.67 | 172 | 1.6 / 0.05 |
+| sf_cold_low | 1.191 | 49.53 | 49.41 | 49.46 / 49.59 | 0.10 | 195 | 0.4 / 2.3 |
+| sf_hot_high | 1.247 | 49.55 | 49.69 | 49.55 / 49.55 | 0.05 | 208 | 2.0 / 8.6 |
+| fs_cold_low | 1.204 | 49.65 | 50.35 | 49.65 / 49.58 | 0.21 | 207 | 1.8 / 3.0 |
+| fs_hot_high | 1.277 | 50.32 | 53.35 | 50.60 / 50.22 | 0.02 | 221 | 12.6 / 17.9 |
+| ss_cold_passives_low | 1.093 | 49.64 | 49.38 | 49.61 / 49.66 | 0.45 | 189 | 1.3 / 2.3 |
+| ff_hot_passives_high | 1.366 | 49.83 | 48.95 | 49.60 / 49.57 | 0.00 | 217 | 3.4 / 4.5 |
+
+τd spans 1.00 to 1.48 ms over the crossings, inside 0.8 to 1.7 ms with the
+slow-hot crossing 0.22 ms under its limit, and the u = 1.15 V packet that failed
+in the first run fires at sf_cold_low. fs_hot_high is the weak case: vg is 12.6 mV
+from vref when ph2e opens (17.9 mV under ripple), and V0 under ripple reads
+53.35 mV, 2.65 mV inside the 56 mV limit. The integrator's settling at fast pmos
+and slow nmos, hot, is the place to look next.
