@@ -177,8 +177,9 @@ there.
      - major
      - leak_ota's tail from 11 stacked units in place of 13: τd 1.209 ms at tt.
      - jump at every corner in the CI run of commit 92c4198 (2026-12-22, 23:13 UTC): 1.209 / 1.321 /
-       1.128 ms (extracted leaves); the nine crossings of
-       crossings/crossings.toml, recorded in doc/crossings.md.
+       1.128 ms (extracted leaves); 1.00 to 1.48 ms at the nine crossings of
+       crossings/crossings.toml (slow-hot 1.483 ms), recorded in
+       doc/crossings.md.
    * - 11. Circuit faults stop reaching the simulated netlist once drawn
      - A patch to cells/comparator.spice alone no longer changes what comp
        simulates once the comparator has its layout key.
