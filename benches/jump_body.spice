@@ -1,5 +1,5 @@
 * the jump bench's netlist and runs; the deck that includes it sets busy_node,
-* the busy latch's net as the netlist under test names it
+* the pulse generator's busy net as the netlist under test names it
 * u steps by 80 mV at 8 ms for 20 us, longer than the comparator's slowest
 * delay at 30 mV overdrive, so exactly one packet fires; benches/post/figures.py
 * fits the decay and removes the step's own leak charge. the quiet run is

@@ -12,9 +12,10 @@ rib ibias 0 100meg
 cib ibias 0 1p
 xbias ibias nb_comp pb_comp nb_int pb_int nb_ota nb_pg vdd_bt 0 bias_tree
 
-* trigger: a lone 5 us pulse, then 300 us held high
+* trigger: a lone 5 us pulse, 300 us held high, then a 10 ns pulse with 2 ns edges
 vtrig trig_src 0 pwl(0 0 200u 0 200.02u {vdd} 205u {vdd} 205.02u 0
-+ 300u 0 300.02u {vdd} 600u {vdd} 600.02u 0)
++ 300u 0 300.02u {vdd} 600u {vdd} 600.02u 0
++ 700u 0 700.002u {vdd} 700.01u {vdd} 700.012u 0)
 rtrig trig_src trig 1k
 
 * vdd/2 for the edge measures
@@ -31,8 +32,8 @@ cl5 spike 0 10f
 
 .control
 set num_threads=1
-save v(ph1) v(ph1e) v(ph2) v(ph2e) v(spike) i(vpg)
-tran 10n 650u uic
+save v(ph1) v(ph1e) v(ph2) v(ph2e) v(spike) i(vpg) v(xdut.busy)
+tran 10n 760u uic
 
 * first firing
 meas tran ph1e_fall when v(ph1e)=half fall=1 td=199u
@@ -70,8 +71,21 @@ let rising = high[1,points-1] gt high[0,points-2]
 let edge_time = time[1,points-1]
 let in_long = (edge_time gt 299u) and (edge_time lt 640u)
 let in_idle = edge_time lt 199u
+let in_short = (edge_time gt 699u) and (edge_time lt 760u)
+let in_fired = edge_time gt 199u
 let spikes_long = mean(rising * in_long) * (points - 1)
 let spikes_idle = mean(rising * in_idle) * (points - 1)
+let spikes_short = mean(rising * in_short) * (points - 1)
+let spikes_fired = mean(rising * in_fired) * (points - 1)
+
+* one busy edge and one ph1e opening a spike: the sensor once rang at each release
+let busy_high = v(xdut.busy) gt half
+let busy_rising = busy_high[1,points-1] gt busy_high[0,points-2]
+let ph1e_low = v(ph1e) lt half
+let ph1e_opening = ph1e_low[1,points-1] gt ph1e_low[0,points-2]
+let busy_rises = mean(busy_rising * in_fired) * (points - 1)
+let ph1e_opens = mean(ph1e_opening * in_fired) * (points - 1)
+let extra_edges = busy_rises + ph1e_opens - 2 * spikes_fired
 
 echo "ph2_us = $&ph2_us"
 echo "refractory_us = $&refractory_us"
@@ -82,5 +96,7 @@ echo "static_na = $&static_na"
 echo "charge_pc = $&charge_pc"
 echo "spikes_long = $&spikes_long"
 echo "spikes_idle = $&spikes_idle"
+echo "spikes_short = $&spikes_short"
+echo "extra_edges = $&extra_edges"
 .endc
 .end

@@ -1,11 +1,13 @@
 * refractory and width come from nb units discharging mim ramps; each ramp is
 * sensed by a unit nmos against a unit pmos load, so it trips near nb and the
-* time is c*(vdd - nb)/10 na. every slow node ends in a long-channel or
-* regenerative stage, and all bias is off while idle. the start ramp's
-* capacitor returns to vdd and start_n and spike_n carry a mos capacitor to
-* vdd, so the supply ramp leaves the generator idle; the other ramps return to
-* vss, so that supply ripple can't step them across their sensors. logic is
-* l = 0.5: at l = 0.15 it leaked 179 na at ff_hot
+* time is c*(vdd - nb)/10 na. busy is the refractory ramp sensed, so the loop
+* that holds it runs through that ramp's capacitor, and the sensors and the
+* schmitt input are bistable only while their inputs cross their windows. all
+* bias is off while idle. the start ramp's capacitor returns to vdd and start_n
+* and spike_n carry a mos capacitor to vdd, so the supply ramp leaves the
+* generator idle; the other ramps return to vss, so that supply ripple can't
+* step them across their sensors. logic is l = 0.5: at l = 0.15 it leaked
+* 179 na at ff_hot
 .subckt pulse_gen trig ph1 ph1e ph2 ph2e spike nb vdd vss
 
 * schmitt input
@@ -18,35 +20,20 @@ xst6 vdd trig_n trig_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.14 as=0.14 
 xit1 trig_s trig_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.29 as=0.29 pd=2.36 ps=2.36  $ minimum inverter
 xit2 trig_s trig_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.14 as=0.14 pd=1.52 ps=1.52  $ sized as xst6
 
-* fire when triggered, armed and not in reset: the reset input gates the set, so
-* a trigger held through power-up or through a whole refractory time can never
-* hold set and reset of the latch at once
-xsa1 set_n trig_s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.29 as=0.29 pd=2.36 ps=2.36  $ minimum nand3
+* fire when armed and triggered, and stay set while busy until disarmed, so a
+* short trigger still fills the refractory ramp and fires a whole spike
+xsa1 set_p trig_s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.29 as=0.29 pd=2.36 ps=2.36  $ minimum oai21
+xsa5 set_n busy set_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.29 as=0.29 pd=2.36 ps=2.36  $ sized as xsa1
 xsa2 set_n armed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.29 as=0.29 pd=2.36 ps=2.36  $ sized as xsa1
-xsa5 set_n reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.29 as=0.29 pd=2.36 ps=2.36  $ sized as xsa1
 xsa3 set_n trig_s set_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.14 as=0.14 pd=1.52 ps=1.52  $ n side of the gate of xsa1
-xsa4 set_m armed set_r vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.14 as=0.14 pd=1.52 ps=1.52  $ n side of the gate of xsa1
-xsa6 set_r reset_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.14 as=0.14 pd=1.52 ps=1.52  $ n side of the gate of xsa1
-
-* busy latch, nand pair
-xla1 busy set_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.29 as=0.29 pd=2.36 ps=2.36    $ minimum nand
-xla2 busy busy_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.29 as=0.29 pd=2.36 ps=2.36  $ sized as xla1
-xla3 busy set_n busy_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.14 as=0.14 pd=1.52 ps=1.52  $ n side of the gate of xla1
-xla4 busy_m busy_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.14 as=0.14 pd=1.52 ps=1.52  $ n side of the gate of xla1
-xlb1 busy_n reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.29 as=0.29 pd=2.36 ps=2.36  $ minimum nand
-xlb2 busy_n busy vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.29 as=0.29 pd=2.36 ps=2.36  $ sized as xlb1
-xlb3 busy_n reset_n busy_o vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.14 as=0.14 pd=1.52 ps=1.52  $ n side of the gate of xlb1
-xlb4 busy_o busy vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.14 as=0.14 pd=1.52 ps=1.52  $ n side of the gate of xlb1
-
-* power-up leaves the latch idle: busy held to vss, busy_n to vdd
-xlc1 vss busy vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.68 as=0.68 pd=4.68 ps=4.68          $ about 35 ff
-xlc2 vdd busy_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.68 as=0.68 pd=4.68 ps=4.68         $ about 35 ff
+xsa6 set_n busy set_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.14 as=0.14 pd=1.52 ps=1.52  $ n side of the gate of xsa5
+xsa4 set_m armed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.14 as=0.14 pd=1.52 ps=1.52  $ n side of the gate of xsa2
 
 * disarm after start rises, rearm about 7 us after busy falls
-xar1 arm_ramp start_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.14 as=0.14 pd=1.52 ps=1.52  $ fast precharge: disarms only once start has risen, so the set is held about 0.6 us and drives the latch fully over
+xar1 arm_ramp start_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.14 as=0.14 pd=1.52 ps=1.52  $ fast precharge: disarms only once start has risen, so the set is held about 0.6 us
 xar2 arm_ramp start_n arm_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.14 as=0.14 pd=1.52 ps=1.52  $ n side of the gate of xar1
 xar3 arm_m nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.34 as=0.34 pd=2.68 ps=2.68           $ 10 na unit
-xar9 arm_ramp vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2                                      $ 77 fF: rearms about 7 us after busy falls, after the refractory ramp is refilled
+xar9 arm_ramp vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2                                      $ 77 fF: rearms about 7 us after busy falls
 xar7 armed arm_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.14 as=0.14 pd=1.52 ps=1.52  $ long, slow input
 xar8 armed arm_ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.14 as=0.14 pd=1.52 ps=1.52  $ long, slow input, n side
 
@@ -73,7 +60,7 @@ xpb4 pbias busy vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.14 as=0.14 pd=
 xwr1 width_ramp start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.14 as=0.14 pd=1.52 ps=1.52  $ fast precharge
 xwr2 width_ramp start width_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.14 as=0.14 pd=1.52 ps=1.52  $ n side of the gate of xwr1
 xwr3 width_m nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.34 as=0.34 pd=2.68 ps=2.68          $ 10 na unit
-xwr4 width_ramp vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2                                      $ 77 fF: ph2 of 12 us with the lead, at 10 nA down to the sensor trip
+xwr4 width_ramp vss sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2                                      $ 55 fF and about 13 fF of wiring: ph2 of 12.5 us with the lead, at 10 nA down to the sensor trip
 xws1 width_sense width_ramp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.34 as=0.34 pd=2.68 ps=2.68  $ unit, trips near nb
 xws2 width_sense pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.34 as=0.34 pd=2.68 ps=2.68   $ 10 na load
 xws3 width_fb start_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.14 as=0.14 pd=1.52 ps=1.52  $ regeneration, gated
@@ -83,30 +70,32 @@ xws6 width_sense_n width_sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1
 xws7 width_done width_sense_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.29 as=0.29 pd=2.36 ps=2.36  $ minimum inverter
 xws8 width_done width_sense_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.14 as=0.14 pd=1.52 ps=1.52  $ n side of the gate of xws7
 
-* refractory ramp, runs while busy. the reset is held until a 40 nA source
-* has lifted the ramp past the sensor's release, about 2 us, whatever busy does
-* meanwhile; only after the reset is the ramp refilled fast. a reset that
-* ended as busy began to fall once left the latch at its metastable point
-xrr1 refr_p busy vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.14 as=0.14 pd=1.52 ps=1.52   $ refill, about 0.3 uA, once idle
-xrr5 refr_ramp refr_sense refr_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.14 as=0.14 pd=1.52 ps=1.52  $ and not in reset
-xrr2 refr_ramp busy refr_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.14 as=0.14 pd=1.52 ps=1.52  $ discharge while busy
-xrr3 refr_m nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.34 as=0.34 pd=2.68 ps=2.68           $ 10 na unit
-xrr4 refr_ramp vss sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5                                    $ 310 fF: 40 us at 10 nA down to the sensor trip near nb
-
-* reset-time lift of the refractory ramp, 40 nA, on only while refr_sense is high
-xrl1 rbias rbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.34 as=0.34 pd=2.68 ps=2.68           $ unit diode
-xrl2 rbias refr_sense rbias_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.14 as=0.14 pd=1.52 ps=1.52  $ off outside the reset
-xrl3 rbias_m nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.34 as=0.34 pd=2.68 ps=2.68           $ 10 na unit
-xrl4 rbias refr_sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.14 as=0.14 pd=1.52 ps=1.52  $ holds the mirror off
-xrl5 refr_ramp rbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.34 as=0.34 pd=2.68 ps=2.68        $ 10 na unit, four make the lift
-xrl6 refr_ramp rbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.34 as=0.34 pd=2.68 ps=2.68  $ same unit as xrl5
-xrl7 refr_ramp rbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.34 as=0.34 pd=2.68 ps=2.68  $ same unit as xrl5
-xrl8 refr_ramp rbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.34 as=0.34 pd=2.68 ps=2.68  $ same unit as xrl5
+* refractory ramp: the set fills it in tens of ns and holds it full until
+* disarmed, then a 10 na unit drains it; busy lasts until it drains to the
+* sensor's trip. the sense moves at the subthreshold slope of its unit, so two
+* inverters square busy before it fans out. the loop that holds busy while
+* armed runs through this 310 ff ramp, so its state is a charge that moves at
+* the ramp's rate. a latch of two logic nodes held busy here before, and a
+* large time step parked it at its metastable point for milliseconds with no
+* input moving
+xrr1 refr_ramp set_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.57 as=0.57 pd=4.04 ps=4.04  $ fill, about 40 ua at ss_cold: a 10 ns trigger fills the ramp past the keeper
+xrr3 refr_ramp nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.34 as=0.34 pd=2.68 ps=2.68           $ 10 na unit, always on: holds the empty ramp at vss while idle, at no current
+xrr4 refr_ramp vss sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5                                    $ 310 fF and its wiring: about 50 us at 10 nA down to the sensor trip near nb
 xrs1 refr_sense refr_ramp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.34 as=0.34 pd=2.68 ps=2.68  $ unit, trips near nb
-xrs2 refr_sense pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.34 as=0.34 pd=2.68 ps=2.68    $ 10 na load
-xrs4 refr_sense reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.14 as=0.14 pd=1.52 ps=1.52     $ regeneration, about 2 uA: holds the reset until the ramp is lifted past about 0.75 V
-xrs5 reset_n refr_sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.14 as=0.14 pd=1.52 ps=1.52  $ long, slow input
-xrs6 reset_n refr_sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.14 as=0.14 pd=1.52 ps=1.52  $ n side of the gate of xrs5
+xrs2 refr_sense pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.34 as=0.34 pd=2.68 ps=2.68    $ 10 na load while busy
+xrs3 keep_p vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.14 as=0.14 pd=1.52 ps=1.52      $ keeper's limit, about 0.3 ua: weak, so the window it opens below the trip is crossed in a few us
+xrs4 refr_sense busy keep_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.14 as=0.14 pd=1.52 ps=1.52  $ keeper's switch, on while idle. a small gate: the l = 20 device's 70 ff gate on busy kicked the sense back under its trip, and busy rang at every release
+xrs5 busy_s refr_sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.14 as=0.14 pd=1.52 ps=1.52  $ long, slow input
+xrs6 busy_s refr_sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.14 as=0.14 pd=1.52 ps=1.52  $ n side of the gate of xrs5
+xbn1 busy_n busy_s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.29 as=0.29 pd=2.36 ps=2.36  $ minimum inverter
+xbn2 busy_n busy_s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.14 as=0.14 pd=1.52 ps=1.52  $ n side of the gate of xbn1
+xbb1 busy busy_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.29 as=0.29 pd=2.36 ps=2.36  $ minimum inverter
+xbb2 busy busy_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.14 as=0.14 pd=1.52 ps=1.52  $ n side of the gate of xbb1
+
+* power-up leaves the generator idle: the sense rides up with vdd, and its
+* inverter's output is held to vss
+xlc1 vss busy_s vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.68 as=0.68 pd=4.68 ps=4.68        $ about 35 ff
+xlc2 vdd refr_sense vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.68 as=0.68 pd=4.68 ps=4.68     $ about 35 ff
 
 * ph2e request
 xpe1 p2e_p start_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.29 as=0.29 pd=2.36 ps=2.36  $ minimum nor

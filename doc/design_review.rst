@@ -201,16 +201,21 @@ there.
      - The set pulse ended itself a few gate delays after busy rose; later the
        reset did the same, and at the default reltol a 2 µs step landed the
        idle latch on its metastable point with no input at all (slow_burst,
-       ff_hot: 390 µs at mid-rail).
+       ff_hot: 390 µs at mid-rail). With the set and reset each held for
+       microseconds and reltol = 1e-4, the extracted latch still fell from
+       busy = 1.98 V to 0.82 V in one 0.19 µs step with set_n, reset_n and the
+       refractory ramp all still (slow_burst, ff_hot: 7.5 ms at mid-rail).
      - critical
-     - Disarm from start_n (set held about 0.6 µs); the reset held by a 40 nA
-       lift of the refractory ramp (about 2 µs) and the ramp refilled only
-       after it; reltol = 1e-4 in every run.
+     - No latch: busy is the refractory ramp's sensor, inverted and squared by
+       two inverters. The set (an OAI21 of trig and busy with armed) fills the
+       ramp and holds it full until disarmed; an always-on 10 nA unit drains
+       it. Each regenerative stage left is bistable only while its ramp
+       crosses its window. reltol = 1e-4 in every run.
      - busy_mid_us on channel, jump, ripple and slow_burst, held under 1 µs by
-       the project's rows busy_settles_*: at most 0.16 µs at every corner in
-       the CI run of commit 92c4198 (2026-12-22, 23:13 UTC); slow_burst's own onset and offset rows: 9 / 9 / 8
-       and 0 spikes. Open: slow_burst at ff_hot still parks busy at 0.82 V for
-       7.5 ms with the extracted pulse_gen (signoff/pending).
+       the project's rows busy_settles_* (slow_burst's row is new with the
+       latch-free generator); slow_burst's onset and offset rows; the pulse
+       rows pulse_refractory and pulse_ph2 at every corner and crossing. Runs:
+       RUNREF.
    * - 14. Leakage of the pulse generator at ff_hot
      - 179 nA static at ff_hot with every node at a rail.
      - major
@@ -235,3 +240,60 @@ there.
      - jump repeats the quiet run at u = 0.65 and 1.15 V.
      - v0_low_mv and v0_high_mv at every corner: 49.40 to 49.72 mV in
        the CI run of commit 92c4198 (2026-12-22, 23:13 UTC).
+
+Fourth review: the latch-free pulse generator
+---------------------------------------------
+
+The pulse generator's busy latch was replaced by the sensed refractory ramp
+(finding 13). The changed netlist was read, with the specification and the
+plan's row for the generator, by a reviewer who had no part in the change, and
+worked through in ngspice on the schematic at tt, ss_cold, ff_hot and ss at
+70 °C: short and held triggers, triggers in the refractory time and at the
+rearm, supply ripple, leakage, floating nodes, bistable stages, crowbar
+charge and the phase sequence. The cases below failed; the others worked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 28 8 22 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1. busy rings at every release
+     - When busy falls, the keeper (w = 0.42, l = 20 µm, about 70 fF of gate
+       on busy) turns on and its gate charge pulls the sense from 0.72 to
+       0.31 V, back under the trip: busy falls and rises 5 times within
+       40 ns at tt (9 at ff, 3 at ss), and ph1e opens 3 to 6 ns each time.
+       Each edge is fast, so busy_mid_us does not see it.
+     - major
+     - The keeper split: a w = 0.42, l = 0.5 µm switch gated by busy, in
+       series with the l = 20 µm limiter whose gate is at vss.
+     - The pulse bench's extra_edges (busy rises and ph1e openings beyond one
+       each a spike), held at 0 by the project's row pulse_clean_edges at
+       every corner and crossing; 63 with the l = 20 µm keeper gated by busy
+       (schematic, tt).
+   * - P2. busy bounces at a near-critical trigger
+     - Releasing the keeper's channel charge kicks the sense back up; with a
+       10 ns trigger at tt busy rises, falls and rises within 7 ns.
+     - minor
+     - The same keeper split.
+     - pulse_clean_edges, as P1.
+   * - P3. A 10 ns trigger is lost at ss
+     - The fill pmos (w = 0.42 µm) gives about 10 µA at 1.62 V and 0 °C, so
+       a 10 ns trigger lifts the ramp to 0.42 V, under the keeper's trip, and
+       it drains away; the shortest trigger that fires is 19.4 ns there, and
+       the comment that a short trigger still fires a whole spike was false.
+     - minor
+     - Fill pmos w = 1.68 µm.
+     - The pulse bench's 10 ns trigger: spikes_short held at exactly 1 by
+       the project's row pulse_short_trigger at every corner and crossing.
+   * - P4. The netlist's comment said "no latch"
+     - With armed high, set_n, the ramp, the sense and busy form a loop that
+       holds busy; broken at the set gate it balances at busy = 0.655 V (ss).
+       The simulator was not made to park there.
+     - minor
+     - The comment says that the loop that holds busy runs through the
+       310 fF ramp, whose charge moves at the ramp's rate.
+     - busy_mid_us on every bench that prints it.

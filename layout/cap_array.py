@@ -96,10 +96,3 @@ def draw(layout):
     d.label(c, "met2", gx4, -0.5, "a")
     d.label(c, "met3", -0.5, H / 2, "x")
     return c
-
-
-if __name__ == "__main__":
-    ly = d.new_layout()
-    top = draw(ly)
-    os.makedirs("build/gds", exist_ok=True)
-    d.write_gds(top, "build/gds/cap_array.gds")

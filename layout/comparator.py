@@ -449,10 +449,3 @@ def draw(layout):
     d.label(c, "met1", (vdd[0] + vdd[2]) / 2, rail["vdd"], "vdd", 0.29)
     d.label(c, "met1", (vss[0] + vss[2]) / 2, rail["vss"], "vss", 0.29)
     return c
-
-
-if __name__ == "__main__":
-    ly = d.new_layout()
-    top = draw(ly)
-    os.makedirs("build/gds", exist_ok=True)
-    d.write_gds(top, "build/gds/comparator.gds")

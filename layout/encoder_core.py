@@ -282,10 +282,3 @@ def draw(layout):
     y1 = stub(C, "vss", x_r_ss)
     strap(x_r_ss, y1, "vss")
     return c
-
-
-if __name__ == "__main__":
-    ly = d.new_layout()
-    top = draw(ly)
-    os.makedirs("build/gds", exist_ok=True)
-    d.write_gds(top, "build/gds/encoder_core.gds")

@@ -182,10 +182,3 @@ def draw(layout):
     W(c, "met4", (21.2, t_n1), (cap["top"][0] + 0.3, t_n1), 0.5)
     d.label(c, "met1", mid(vss)[0], mid(vss)[1], "vss", 0.29)
     return c
-
-
-if __name__ == "__main__":
-    ly = d.new_layout()
-    top = draw(ly)
-    os.makedirs("build/gds", exist_ok=True)
-    d.write_gds(top, "build/gds/integrator_amp.gds")

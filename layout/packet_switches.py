@@ -101,10 +101,3 @@ def draw(layout):
     d.label(c, "met1", cx(ptap_m1), cy(ptap_m1), "vss", 0.29)
     d.label(c, "met1", cx(ntap_m1), cy(ntap_m1), "vdd", 0.29)
     return c
-
-
-if __name__ == "__main__":
-    ly = d.new_layout()
-    top = draw(ly)
-    os.makedirs("build/gds", exist_ok=True)
-    d.write_gds(top, "build/gds/packet_switches.gds")

@@ -18,22 +18,21 @@ PAIRS = [
     (("p", "up"), ("n", "down"), [
         (["vdd xst1 trig_p xst2 trig_n", "trig_p xst5 vss"],
          ["vss xst4 trig_m xst3 trig_n", "trig_m xst6 vdd"]),
-        (["trig_s xit1 vdd xsa5 set_n xsa2 vdd xsa1 set_n"], ["trig_s xit2 vss xsa6 set_r xsa4 set_m xsa3 set_n"]),
-        (["busy xla1 vdd xla2 busy"], ["busy xla3 busy_m xla4 vss"]),
-        (["busy_n xlb2 vdd xlb1 busy_n"], ["vss xlb4 busy_o xlb3 busy_n"]),
+        (["trig_s xit1 vdd xsa2 set_n xsa5 set_p xsa1 vdd"], ["trig_s xit2 vss xsa4 set_m xsa6 set_n xsa3 set_m"]),
+        (["busy_n xbn1 vdd xbb1 busy"], ["busy_n xbn2 vss xbb2 busy"]),
         (["vdd xlc2 vdd xsc3 vdd"], ["vss xlc1 vss"]),
-        (["vdd xpb4 pbias", "refr_sense xrs2 vdd xpb1 pbias", "vdd xrs4 refr_sense"],
+        (["vdd xpb4 pbias", "refr_sense xrs2 vdd xpb1 pbias"],
          ["pbias_m xpb2 pbias", "arm_m xar3 vss xsd3 start_m xsd4 vss xsd5 start_m xsd6 vss"]),
         (["arm_ramp xar1 vdd xar7 armed"], ["arm_m xar2 arm_ramp", "vss xar8 armed"]),
         (["start_ramp xsd1 vdd xsd8 start", "vdd xsn1 start_n"],
          ["start_m xsd2 start_ramp", "vss xsd9 start", "vss xsn2 start_n"]),
     ]),
     (("n", "up"), ("p", "down"), [
-        (["pbias_m xpb3 vss xwr3 width_m", "refr_m xrr3 vss xrl3 rbias_m"],
-         ["vdd xrr1 refr_p xrr5 refr_ramp"]),
-        (["reset_n xrs6 vss", "rbias_m xrl2 rbias", "refr_m xrr2 refr_ramp",
+        (["pbias_m xpb3 vss xwr3 width_m", "refr_ramp xrr3 vss"],
+         ["vdd xrr1 refr_ramp"]),
+        (["busy_s xrs6 vss",
           "refr_sense xrs1 vss xld3 lead_m xld4 vss xld5 lead_m xld6 vss xws1 width_sense"],
-         ["reset_n xrs5 vdd xrl4 rbias", "rbias xrl1 vdd", "vdd xrl5 refr_ramp xrl6 vdd xrl7 refr_ramp xrl8 vdd"]),
+         ["busy_s xrs5 vdd", "vdd xrs3 keep_p xrs4 refr_sense"]),
     ]),
     (("p", "up"), ("n", "down"), [
         9.0,
@@ -56,7 +55,7 @@ PAIRS = [
           "xgp3 gap_m xgp4 vss xgp5 gap_m xgp6 vss"], []),
     ]),
 ]
-PROBES = ["busy", "busy_n", "set_n", "reset_n", "armed", "start"]
+PROBES = ["busy", "busy_n", "set_n", "refr_sense", "armed", "start"]
 
 
 def netlist():
@@ -273,7 +272,7 @@ def legs(c, mims, cols, xr):
     # across, to pass a neighbour column's via). returns the leg y of each net and the mims' x
     xc = xr + 2.0
     place = {"xsd7": (xc, 1.0, 4.5), "xld9": (xc, 15.3, 18.6), "xea13": (xc, 20.5, 22.7),
-             "xgp9": (xc, 25.7, 26.1), "xwr4": (xc + 6.4, 1.9, 7.5), "xar9": (xc + 6.4, 9.3, 9.7),
+             "xgp9": (xc, 25.7, 26.1), "xwr4": (xc + 6.4, 1.9, 7.0), "xar9": (xc + 6.4, 9.3, 9.7),
              "xrr4": (xc + 6.4, 16.7, 19.9)}
     ys = {}
     for name, (x, y, yl) in place.items():
@@ -345,10 +344,3 @@ def draw(layout):
     d.label(c, "met1", xl + 0.5, rails[0][1], "vdd", 0.29)
     d.label(c, "met1", xl + 0.5, rails[1][1], "vss", 0.29)
     return c
-
-
-if __name__ == "__main__":
-    ly = d.new_layout()
-    top = draw(ly)
-    os.makedirs("build/gds", exist_ok=True)
-    d.write_gds(top, "build/gds/pulse_gen.gds")

@@ -354,3 +354,24 @@ def test_vdd_must_come_from_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     with pytest.raises(MeasureError):
         corner_vdd()
+
+
+def test_jump_fit_weights_time_under_ripple():
+    # a slow second pole and 5 mV pp of 100 kHz square ripple on x, with the
+    # simulator's points crowded in the low half-periods early in the fit window
+    # and in the high ones late, ripple from 7 to 9 ms as in the bench: the fit
+    # must weight time, not points
+    clean = jump_run(tau=1.3e-3, tau_p=0.23e-3, step=0.0)
+    t = clean["time"]
+    starts = np.arange(8.0e-3, 8.4e-3, 10e-6)
+    crowd = np.concatenate([s + (5e-6 if s < 8.17e-3 else 0.0) + np.linspace(0, 4e-6, 1000)
+                            for s in starts])
+    grid = np.unique(np.concatenate([t, crowd]))
+    run = {k: np.interp(grid, t, v) for k, v in clean.items()}
+    run["time"] = grid
+    ripple = np.where(np.mod(grid, 10e-6) < 5e-6, 2.5e-3, -2.5e-3)
+    run["v(xdut.thr)"] = run["v(xdut.thr)"] + ripple * ((grid > 7e-3) & (grid < 9e-3))
+    got = figures.jump_run(run, VDD)
+    want = figures.jump_run(clean, VDD)
+    assert got["v0_mv"] == pytest.approx(want["v0_mv"], rel=0.02)
+    assert got["tau_ms"] == pytest.approx(want["tau_ms"], rel=0.02)

@@ -1,5 +1,5 @@
 culspike ripple on the flat extracted core: idle tone under square supply ripple
-* the flat extraction names the busy latch's net xpg_busy
+* the flat extraction names the pulse generator's busy net xpg_busy
 .control
 set busy_node = xdut.xcore.xpg_busy
 .endc

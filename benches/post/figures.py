@@ -12,7 +12,7 @@ lag is the time to come 10% of the way back less that of a single pole with
 the same 63% time, tau_d ln(1/0.9): zero for one pole, about the second time
 constant where that one is short. Spikes are rising edges
 of the spike net through vdd/2; busy_mid_us is the longest stay of the pulse
-generator's busy latch between 20% and 80% of vdd.
+generator's busy net between 20% and 80% of vdd.
 """
 import math
 import os
@@ -26,6 +26,7 @@ from measure import (MeasureError, corner_vdd, count_spikes, crossings, longest_
 STEP_AT = 8e-3
 BASE_FROM, BASE_TO = 7.5e-3, 8.0e-3
 FIT_FROM, FIT_TO = 30e-6, 300e-6
+FIT_STEP = 0.1e-6
 FINAL_SPAN = 0.1e-3
 SETTLE_BAND = 5e-3
 BUSY_FROM = 20e-6   # once the 10 us supply ramp is over
@@ -58,13 +59,16 @@ def jump_run(run, vdd):
     x_base = window_mean(t, x, BASE_FROM, BASE_TO)
     u_base = window_mean(t, u, BASE_FROM, BASE_TO)
 
+    # fitted on an even grid: the simulator crowds its points at supply ripple
+    # edges, which would weight some half-periods of x's ripple over others
     sel = (t >= t_fall + FIT_FROM) & (t <= t_fall + FIT_TO)
     if np.count_nonzero(sel) < 5:
         raise MeasureError("too few points in the fit window")
-    rise = x[sel] - x_base
+    grid = np.arange(t_fall + FIT_FROM, t_fall + FIT_TO, FIT_STEP)
+    rise = np.interp(grid, t, x) - x_base
     if np.any(rise <= 0):
         raise MeasureError("the threshold is not above its baseline after the packet")
-    slope, intercept = np.polyfit(t[sel] - t_mid, np.log(rise), 1)
+    slope, intercept = np.polyfit(grid - t_mid, np.log(rise), 1)
     if slope >= 0:
         raise MeasureError("the threshold does not decay after the packet")
     jump = math.exp(intercept)
@@ -142,10 +146,15 @@ def ripple(folder, vdd):
     return figures
 
 
+def late_windows(t, spike, vdd):
+    # the two windows from the second one after the burst ends
+    return [count_spikes(t, spike, vdd, 60e-3, 70e-3), count_spikes(t, spike, vdd, 70e-3, 80e-3)]
+
+
 def channel(folder, vdd):
     run = read_wrdata(os.path.join(folder, "channel.dat"), CHANNEL_COLUMNS)
     t, spike = run["time"], run["v(spike)"]
-    late = [count_spikes(t, spike, vdd, 60e-3, 70e-3), count_spikes(t, spike, vdd, 70e-3, 80e-3)]
+    late = late_windows(t, spike, vdd)
     burst = count_spikes(t, spike, vdd, 20e-3, 40e-3)
     supply = -run["i(vsup)"]
     power = (window_mean(t, supply * run["v(vdd)"], 20e-3, 40e-3)
@@ -169,7 +178,7 @@ def small_burst(folder, vdd):
 def slow_burst(folder, vdd):
     run = read_wrdata(os.path.join(folder, "slow_burst.dat"), BUSY_COLUMNS)
     t, spike = run["time"], run["v(spike)"]
-    late = [count_spikes(t, spike, vdd, 60e-3, 70e-3), count_spikes(t, spike, vdd, 70e-3, 80e-3)]
+    late = late_windows(t, spike, vdd)
     return {"onset_spikes": count_spikes(t, spike, vdd, 20e-3, 30e-3),
             "offset_spikes": max(late),
             "burst_spikes": count_spikes(t, spike, vdd, 15e-3, 45e-3),

@@ -76,15 +76,16 @@ The pulse bench's timing at the crossings, which no row reads:
 | ss_cold_passives_low | 11.93 | 42.6 | 300 | 784 | 154 | **14** |
 | ff_hot_passives_high | **18.10** | 63.0 | 380 | 1028 | 194 | 5 |
 
-Two failures of the pulse generator show here, not mended yet and listed on
-signoff/pending:
+Two failures of the pulse generator show here (both mended in the third run
+below):
 
 - At ff_hot_low, fs_cold_low and ss_cold_passives_low it fires 13 or 14 times
   during the 300 us of held trigger, where the refractory time allows 7. The
   first two firings are a refractory time apart, so later firings come early.
   This is probably the race that the layout showed between the rearm (about 7 us
   after busy falls) and the refill of the refractory ramp: a ramp rearmed before
-  it is refilled gives a short refractory time.
+  it is refilled gives a short refractory time. The latch-free generator of the
+  third run has no refill.
 - At ff_hot_passives_high ph2 lasts 18.1 us, over the plan's 10 to 16 us; the
   refractory time (63 us) is still inside 30 to 70 us.
 
@@ -115,3 +116,62 @@ in the first run fires at sf_cold_low. fs_hot_high is the weak case: vg is 12.6 
 from vref when ph2e opens (17.9 mV under ripple), and V0 under ripple reads
 53.35 mV, 2.65 mV inside the 56 mV limit. The integrator's settling at fast pmos
 and slow nmos, hot, is the place to look next.
+
+## Third run: the latch-free pulse generator (2026-12-23, from 03:06 UTC)
+
+`make crossings` on the design committed with this record (the pulse generator
+without a busy latch, its keeper split into a switch and a limiter, its fill
+pmos w = 1.68 um, its width capacitor cut from 77 to 55 fF to take up the
+extracted wiring, every leaf drawn and extracted), with nothing else running:
+SIGNOFF PASS, all 15 rows met, 588 s for the benches. The configuration now also
+holds the pulse generator's refractory time (30 to 70 us), its ph2 width (10 to
+16 us), one busy edge and one ph1e opening a spike (extra_edges = 0) and one
+spike from a lone 10 ns trigger at every crossing. The jump figures were read
+with the decay fitted on an even time grid. An earlier try of this run on the
+design before the keeper split, fitted on the simulator's own points, stopped
+at ff_hot_passives_high: the points crowded at the ripple's edges left the fit
+of the ripple run with no decay.
+
+| crossing | hysteresis (mV) | comp_delay (us) | idle_margin (mV) | startup | integrator pm (deg) | pulse_gen idle (nA) | power-up spikes |
+|---|---|---|---|---|---|---|---|
+| ss_hot_low | 12.76 | 10.98 | 50.54 | 0 | 71.98 | 0.095 | 0 |
+| ff_hot_low | 12.51 | 10.54 | 50.85 | 0 | 70.56 | 0.119 | 0 |
+| ff_cold_high | 10.81 | 10.53 | 40.15 | 0 | 71.05 | 0.113 | 0 |
+| sf_cold_low | 10.00 | 11.30 | 40.18 | 0 | 71.50 | 0.076 | 0 |
+| sf_hot_high | 13.02 | 10.23 | 50.90 | 0 | 70.98 | 0.206 | 0 |
+| fs_cold_low | 10.46 | 11.41 | 39.79 | 0 | 73.07 | 0.075 | 0 |
+| fs_hot_high | 13.20 | 10.41 | 50.56 | 0 | 76.42 | 0.128 | 0 |
+| ss_cold_passives_low | 10.32 | 11.65 | 39.85 | 0 | 70.44 | 0.076 | 0 |
+| ff_hot_passives_high | 13.08 | 10.03 | 50.85 | 0 | 72.62 | 0.159 | 0 |
+
+| crossing | ph2 (us) | refractory (us) | non-overlap (ns) | ph2e lead (ns) | ph1e early (ns) | spikes in 300 us held | spikes from 10 ns | extra edges |
+|---|---|---|---|---|---|---|---|---|
+| ss_hot_low | 12.43 | 52.4 | 407 | 918 | 205 | 6 | 1 | 0 |
+| ff_hot_low | 10.77 | 43.3 | 309 | 714 | 147 | 7 | 1 | 0 |
+| ff_cold_high | 12.73 | 50.0 | 340 | 832 | 160 | 6 | 1 | 0 |
+| sf_cold_low | 11.72 | 48.6 | 419 | 943 | 214 | 7 | 1 | 0 |
+| sf_hot_high | 14.35 | 57.7 | 413 | 968 | 206 | 6 | 1 | 0 |
+| fs_cold_low | 10.94 | 45.4 | 350 | 805 | 166 | 7 | 1 | 0 |
+| fs_hot_high | 13.60 | 54.6 | 354 | 845 | 164 | 6 | 1 | 0 |
+| ss_cold_passives_low | 10.31 | 41.9 | 343 | 783 | 168 | 8 | 1 | 0 |
+| ff_hot_passives_high | 15.35 | 62.7 | 436 | 1027 | 218 | 5 | 1 | 0 |
+
+The number of firings in 300 us of held trigger now follows the refractory
+time at every crossing: 5 at 63 us, 8 at 42 us.
+
+| crossing | tau_d (ms) | v0 (mV) | v0 under ripple (mV) | v0 at u = 0.65 / 1.15 V (mV) | undershoot (mV) | lag (us) | vg error, quiet / ripple (mV) |
+|---|---|---|---|---|---|---|---|
+| ss_hot_low | 1.484 | 49.65 | 49.30 | 49.66 / 49.64 | 0.00 | 237 | 2.1 / 2.5 |
+| ff_hot_low | 1.208 | 49.72 | 48.97 | 49.74 / 49.71 | 0.40 | 215 | 3.6 / 0.5 |
+| ff_cold_high | 1.003 | 49.71 | 49.08 | 49.70 / 49.71 | 0.67 | 169 | 0.0 / 2.4 |
+| sf_cold_low | 1.192 | 49.67 | 48.98 | 49.67 / 49.70 | 0.10 | 194 | 1.7 / 3.2 |
+| sf_hot_high | 1.246 | 49.66 | 49.66 | 49.64 / 49.67 | 0.05 | 204 | 0.1 / 0.6 |
+| fs_cold_low | 1.205 | 49.76 | 49.33 | 49.77 / 49.75 | 0.21 | 205 | 2.2 / 0.6 |
+| fs_hot_high | 1.275 | 50.63 | 50.62 | 50.73 / 50.53 | 0.02 | 212 | 12.8 / 11.2 |
+| ss_cold_passives_low | 1.092 | 49.64 | 49.02 | 49.69 / 49.65 | 0.45 | 187 | 1.6 / 0.4 |
+| ff_hot_passives_high | 1.367 | 49.73 | 49.95 | 49.74 / 49.79 | 0.00 | 219 | 0.9 / 4.3 |
+
+fs_hot_high is still the weak case for the integrator: vg is 12.8 mV from vref
+when ph2e opens (11.2 mV under ripple), and V0 reads 50.63 mV there, against
+49.6 to 49.8 mV at the other crossings, well inside 44 to 56 mV. The ota bench
+again did not run, as no row of this configuration reads it.

@@ -161,13 +161,53 @@ MOS capacitor to vdd, so the supply ramp leaves the generator idle. The other
 ramps stay returned to vss, so that a supply ripple edge can't step a ramp
 across its sensor.
 
-## Open: the busy latch still parks in the extracted pulse generator
-With the extracted pulse generator, slow_burst at ff_hot leaves busy at 0.82 V
+## Pulse generator: the busy latch parked with no input moving
+With the extracted pulse generator, slow_burst at ff_hot left busy at 0.82 V
 for 7.5 ms from 26.38 ms (busy_mid_us = 7491, in the CI run of 2026-12-22 at
-23:13 UTC); the burst's onset (8 spikes) and offset (0) rows still pass, and
-busy_mid_us stays under 0.2 us in the channel, jump and ripple benches at every
-corner and in slow_burst at tt and ss_cold. The fall of busy to 0.82 V comes
-within 0.2 us after a 2 us time step, at a refractory reset, so the reset that
-the refractory lift should hold for microseconds is again stepped over in the
-extracted netlist. Not fixed yet: it stands on signoff/pending, and slow_burst's
-busy_mid_us has no row of its own until it is.
+23:13 UTC). A run that saved every node of the generator showed no event at
+all: in one 0.19 us step after a 2 us step, busy fell from 1.98 to 0.82 V and
+busy_n rose to 0.83 V while set_n and reset_n both stayed at vdd and the
+refractory ramp was 0.8 V above its trip. Newton's iteration at that step had
+landed on the latch's metastable solution, and gear integration at microsecond
+steps holds an unstable equilibrium of nodes with femtofarads on them. Any
+latch that holds its state by regeneration alone is exposed to this, whatever
+its set and reset pulses do. Fix: the generator has no latch. busy is the
+refractory ramp's sensor, inverted: the set (an OAI21 of trig and busy with
+armed) fills the 310 fF ramp in tens of ns and holds it full until disarmed,
+and an always-on 10 nA unit drains it to the sensor's trip. The sensor's keeper
+is a weak pmos on only while idle, so every regenerative stage of the generator
+is bistable only while its ramp crosses its window, a few microseconds at
+most. The lift and refill of the ramp are gone, and with them the race between
+rearm and refill that refired the generator early at three crossings
+(doc/crossings.md).
+
+## Pulse generator: the first one-shot refired itself
+The first cut of the latch-free generator held the refractory ramp full
+through a pmos pair gated by busy_n and start, on from busy's rise until
+start's. At the end of busy the start ramp is precharged as soon as busy
+begins to fall, so start fell while busy_n was still low, the pair refilled the
+ramp and busy rose again: the generator fired every 40 us with trig low
+(pulse, tt, schematic). Fix: the hold is in the set gate instead, an OAI21 of
+trig and busy with armed, and armed stays low for about 7 us after busy falls.
+
+## Pulse generator: a spike at power-up without the sense capacitor
+Removing the 35 fF MOS capacitor from the refractory sensor's output, to make
+busy fall faster, gave one spike at power-up at tt, ss_cold and ff_hot (pulse,
+extracted): the sense started at vss, its inverter raised busy before the
+weak keeper could lift the sense, and busy turned the keeper off. Fix: the
+capacitor stays, and two minimum inverters square busy after the sensor's
+inverter instead; busy_mid_us in slow_burst fell from 0.56 to 0.80 us to 0.004
+to 0.039 us (tt, ss_cold, ff_hot, extracted).
+
+## Pulse generator: busy rang at each release, and a 10 ns trigger was lost
+A review of the latch-free generator on the schematic found busy falling and
+rising 3 to 9 times within 40 ns at the end of every refractory time (ph1e
+opened for a few ns each time): the l = 20 um keeper's 70 fF gate on busy
+pulled the sense back under its trip as it turned on. busy_mid_us could not
+see it, since each edge was fast. The same review lost a 10 ns trigger at
+ss_cold, where the w = 0.42 um fill pmos lifted the ramp only to 0.42 V. Fix:
+the keeper is a small switch gated by busy in series with the l = 20 um
+limiter, whose gate is at vss, and the fill pmos is w = 1.68 um. The pulse
+bench now counts busy and ph1e edges against spikes (extra_edges, 63 with the
+old keeper at tt, 0 with the new one at tt, ss_cold and ff_hot, extracted) and
+fires a lone 10 ns trigger (one spike at each of those corners).
