@@ -215,7 +215,11 @@ there.
        the project's rows busy_settles_* (slow_burst's row is new with the
        latch-free generator); slow_burst's onset and offset rows; the pulse
        rows pulse_refractory and pulse_ph2 at every corner and crossing. Runs:
-       RUNREF.
+       CI run of commit 935df0e (2026-12-23, 03:43 UTC): busy_mid_us at most
+       0.05 µs in every bench at every corner, slow_burst 9 / 9 / 8 spikes in
+       its onset window and none after, refractory 51.6 / 51.7 / 50.8 µs and
+       ph2 12.6 / 12.2 / 13.0 µs (tt / ss_cold / ff_hot, extracted leaves);
+       Crossings, section Third run.
    * - 14. Leakage of the pulse generator at ff_hot
      - 179 nA static at ff_hot with every node at a rail.
      - major

@@ -67,8 +67,8 @@ ripple_quiet rows on it at every corner.
 
 ## Results
 
-Every locked row of the specification, from the CI run of commit 92c4198 (.ci/run in
-a fresh clone, 2026-12-22, 23:13 UTC). In signoff/culspike.toml the five drawn leaves
+Every locked row of the specification, from the CI run of commit 935df0e (.ci/run in
+a fresh clone, 2026-12-23, 03:43 UTC). In signoff/culspike.toml the five drawn leaves
 (comparator, pulse_gen, packet_switches, integrator_amp, cap_array) are simulated as
 extracted from their layouts (capacitance only) and bias_tree, leak_ota and the
 wiring of the levels above are schematics; signoff's table says "met on the
@@ -80,58 +80,57 @@ of the same CI run. Mismatch rows give the range of their samples at tt.
 
 | row | limit | tt | ss_cold | ff_hot | source, status |
 |---|---|---|---|---|---|
-| v0 | 44 to 56 mV | 49.55 | 49.51 | 49.65 | extracted leaves, met |
-| v0 on the core | 44 to 56 mV | 49.54 | 49.42 | 49.61 | extracted core, met (pending: tool) |
-| v0_ripple | 44 to 56 mV | 49.31 | 49.67 | 49.08 | extracted leaves, met |
-| v0_ripple on the core | 44 to 56 mV | 49.29 | 49.21 | 49.50 | extracted core, met (pending: tool) |
-| v0_mismatch | 44 to 56 mV, 10 samples | 47.48 to 51.23 | | | extracted leaves, met |
-| tau_d | 0.8 to 1.7 ms | 1.209 | 1.321 | 1.128 | extracted leaves, met |
+| v0 | 44 to 56 mV | 49.66 | 49.61 | 49.75 | extracted leaves, met |
+| v0 on the core | 44 to 56 mV | 49.66 | 49.57 | 49.75 | extracted core, met (pending: tool) |
+| v0_ripple | 44 to 56 mV | 48.96 | 49.24 | 49.17 | extracted leaves, met |
+| v0_ripple on the core | 44 to 56 mV | 48.97 | 49.21 | 49.18 | extracted core, met (pending: tool) |
+| v0_mismatch | 44 to 56 mV, 10 samples | 48.29 to 51.05 | | | extracted leaves, met |
+| tau_d | 0.8 to 1.7 ms | 1.208 | 1.323 | 1.128 | extracted leaves, met |
 | idle_margin | 30 to 60 mV | 43.93 | 39.85 | 50.85 | extracted leaves, met |
-| idle_margin_mismatch | 30 to 60 mV, 10 samples | 41.96 to 45.65 | | | extracted leaves, met |
+| idle_margin_mismatch | 30 to 60 mV, 10 samples | 40.92 to 48.58 | | | extracted leaves, met |
 | startup | no spike | 0 | 0 | 0 | extracted leaves, met |
-| comp_delay | at most 15 us | 10.89 | 11.67 | 10.08 | extracted comparator, met |
-| hysteresis | 7 to 17 mV | 11.46 | 10.34 | 12.99 | extracted comparator, met |
+| comp_delay | at most 15 us | 10.83 | 11.59 | 10.00 | extracted comparator, met |
+| hysteresis | 7 to 17 mV | 11.56 | 10.34 | 13.09 | extracted comparator, met |
 | offset_sigma | sigma at most 5 mV, 30 samples | 2.53 | | | extracted comparator, met |
 | ripple_quiet | no spike | 0 | 0 | 0 | extracted leaves, met |
 | ripple_quiet on the core | no spike | 0 | 0 | 0 | extracted core, met (pending: tool) |
 | ripple_quiet_200mv (stretch) | no spike | 0 | 0 | 0 | extracted leaves, met |
 | integrator_stability | at least 60 deg | 71.5 | 72.6 | 70.6 | extracted leaves, met |
-| onset_typical | at least 4 spikes, tt | 17 | | | extracted leaves, met |
+| onset_typical | at least 4 spikes, tt | 16 | | | extracted leaves, met |
 | offset_typical | at most 1 spike, tt | 0 | | | extracted leaves, met |
-| onset_every_corner | at least 4 spikes | 17 | 13 | 18 | extracted leaves, met |
+| onset_every_corner | at least 4 spikes | 16 | 13 | 18 | extracted leaves, met |
 | offset_every_corner | at most 1 spike | 0 | 0 | 0 | extracted leaves, met |
 | flags | no window | not built | | | pending |
-| power | at most 1.5 uW, tt | 0.875 | | | extracted leaves, met |
+| power | at most 1.5 uW, tt | 0.873 | | | extracted leaves, met |
 | onset_small_burst (stretch) | at least 4 spikes | 10 | 10 | 10 | extracted leaves, met |
 | model_agreement | at most 1 spike | not built | | | pending |
 | logic_bench, logic_reset | none | not built | | | pending |
 | flow_setup_slack, flow_hold_slack, flow_routed | | not built | | | pending |
 
-The project's own rows in the same run: busy_mid_us (longest time the busy latch
-sits between 20% and 80% of vdd) is at most 0.16 us in the channel, jump and ripple
-benches at every corner; slow_burst (300 mV, 100 Hz) gives 9 / 9 / 8 spikes in its
-onset window and none after; the pulse generator idles at 0.098 / 0.082 / 0.167 nA
-with no spike at power-up; the decay after a packet undershoots its final level by
-at most 0.44 mV (ff_hot). slow_burst at ff_hot also shows the busy latch parked at
-0.82 V for 7.5 ms, a failure still open (signoff/pending, doc/failures.md).
+The project's own rows in the same run: busy_mid_us (longest time the pulse
+generator's busy net sits between 20% and 80% of vdd) is at most 0.05 us in the
+channel, jump, ripple and slow_burst benches at every corner; slow_burst (300 mV,
+100 Hz) gives 9 / 9 / 8 spikes in its onset window and none after; the pulse
+generator fires every 51.6 / 51.7 / 50.8 us under a held trigger with a ph2 of
+12.6 / 12.2 / 13.0 us, gives exactly one spike for a 10 ns trigger and no extra
+edge, and idles at 0.092 / 0.076 / 0.159 nA with no spike at power-up; the decay
+after a packet undershoots its final level by at most 0.44 mV (ff_hot).
 
 Other figures of that run (tt / ss_cold / ff_hot, extracted leaves): V0 at u = 0.65
-and 1.15 V reads 49.54 and 49.55 / 49.41 and 49.40 / 49.61 and 49.72 mV; the decay
-is 10% done 202 / 206 / 199 us later than a single pole of the same 63% time
+and 1.15 V reads 49.66 and 49.66 / 49.56 and 49.58 / 49.76 and 49.73 mV; the decay
+is 10% done 200 / 207 / 197 us later than a single pole of the same 63% time
 (lag_us, the leak loop's second time constant for the model); x settles within
-5 mV 1.6 / 4.5 / 2.8 ms after power-up (idle); vg is within 1.5 / 1.2 / 3.3 mV of
-vref when ph2e opens, and 1.6 / 3.6 / 4.2 mV under ripple; the channel draws
-0.72 uW at ss_cold and 1.11 uW at ff_hot, and 14 / 11 / 21 pC of supply charge a
+5 mV 4.1 / 6.0 / 2.9 ms after power-up (idle); vg is within 0.4 / 1.8 / 1.7 mV of
+vref when ph2e opens, and 3.1 / 2.0 / 0.6 mV under ripple; the channel draws
+0.72 uW at ss_cold and 1.10 uW at ff_hot, and 14 / 10 / 20 pC of supply charge a
 spike. The comparator draws 155 nA at tt. Known weaknesses and every design failure
 met so far are in doc/failures.md; the design reviews and what covers each finding
 are in doc/design_review.rst; the crossings are in doc/crossings.md.
 
 signoff/pending lists what is not met or not built yet, with its reason: the
 extracted-core rows that signoff refuses while bias_tree and leak_ota have no layout
-(tools/check_core_rows holds them to their limits instead), the busy latch in
-slow_burst at ff_hot, the pulse generator's early refiring and long ph2 at four
-crossings (doc/crossings.md), the window counter and its rows, the model, the two faults
-that come with those, and the datasheet.
+(tools/check_core_rows holds them to their limits instead), the window counter and
+its rows, the model, the two faults that come with those, and the datasheet.
 
 ## Use
 
@@ -156,15 +155,17 @@ what CI accepts while the design is being built.
   --samples 0`, 80 ms of transient, schematic leaves, reltol 1e-4) took 231 s of
   CPU time (one ngspice thread), measured with /usr/bin/time on 2026-12-22; 192 s
   at the default reltol before.
-- The CI run of commit 92c4198 (.ci/run in a fresh clone beside a copy of the
-  shared folder, with an empty HOME, 2026-12-22 from 23:13 UTC) took 33 min 48 s
-  wall and 233 min 27 s CPU (232 min 20 s user, 1 min 7 s system) on the 8 cores
-  of this machine, while the crossing runs shared the cores at low priority. Of
-  that, `signoff run signoff/culspike.toml` spent 1598 s on its rows and 132 s on
-  its fault, and `signoff run signoff/encoder_core.toml` 286 s on its rows. That run
-  ended SIGNOFF OPEN for culspike and, before the 'tool:' rows of encoder_core
-  were on signoff/pending, SIGNOFF FAIL for encoder_core; the figures in Results are
-  from it. On a machine of 2 cores the same CPU time would take about two hours,
-  at the 120-minute cut of a CI run: the mismatch samples (10 jump runs of four
-  transients each and 10 idle runs) are the largest share. CI aims at 30 minutes
-  on 8 cores.
+- The CI run of commit 935df0e (.ci/run in a fresh clone with an empty HOME,
+  2026-12-23 from 03:43 UTC) took 50 min 23 s wall and 276 min 47 s CPU (275 min
+  32 s user, 1 min 15 s system) on the 8 cores of this machine, which it shared
+  with other simulation work at low priority for most of the run (a load of about
+  12). Of that, `signoff run signoff/culspike.toml` spent 2552 s on its rows and
+  145 s on its fault, and `signoff run signoff/encoder_core.toml` 314 s on its rows
+  and 2 s on its fault. It ended SIGNOFF OPEN for both configurations with every
+  failure on signoff/pending, and tools/check_core_rows passed; the figures in
+  Results are from it. The comparator's 33 runs (30 mismatch samples and three
+  corners, each firing the pulse generator that it drives every 52 us while its
+  output is high) and the 13
+  jump runs are most of the CPU time. On a machine of 2 cores the same CPU time
+  would take about 140 minutes, past the 120-minute cut of a CI run, and CI misses
+  its aim of 30 minutes on 8 cores.
