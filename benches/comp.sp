@@ -1,7 +1,9 @@
 culspike comparator: trip points, hysteresis, offset and delay
 * inp ramps 0.85 -> 0.95 -> 0.85 V over 4 ms; then it steps from 50 mV short of
-* each trip point to 10 mV past it. the comparator has its own supply ammeter
+* each trip point to 10 mV past it. the comparator has its own supply ammeter.
+* a mismatch sample runs the ramp alone: only the offset has a sample row
 .param mode=0 vlo=0.85 vhi=0.86 vfh=0.9 vfl=0.84
+.csparam mismatch={MC_MM_SWITCH}
 
 vsup vsups 0 pwl(0 0 10u {vdd})
 rsup vsups vdd 1
@@ -28,8 +30,11 @@ cspike spike 0 10f
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(inp) v(out) i(vamm)
 tran 1u 6m 0 5u uic
+wrdata comp_ramp.dat v(inp) v(out)
 meas tran trip_rise_v find v(inp) when v(out)=0.9 rise=1 from=1m
 meas tran trip_fall_v find v(inp) when v(out)=0.9 fall=1 from=3m
 meas tran idd avg i(vamm) from=0.8m to=1m
@@ -43,6 +48,7 @@ echo "offset_mv = $&offset_mv"
 echo "idd_na = $&idd_na"
 
 * steps: from 50 mV short of each trip point to 10 mV past it
+if mismatch = 0
 let lo = trip_rise_v - 0.05
 let hi = trip_rise_v + 0.01
 let fh = trip_fall_v + 0.05
@@ -65,5 +71,6 @@ end
 echo "delay_rise_us = $&delay_rise_us"
 echo "delay_fall_us = $&delay_fall_us"
 echo "delay_us = $&delay_us"
+end
 .endc
 .end

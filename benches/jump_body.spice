@@ -3,8 +3,10 @@
 * u steps by 80 mV at 8 ms for 20 us, longer than the comparator's slowest
 * delay at 30 mV overdrive, so exactly one packet fires; benches/post/figures.py
 * fits the decay and removes the step's own leak charge. the quiet run is
-* repeated with u at 0.65 and 1.15 V, for v0 against the threshold level
+* repeated with u at 0.65 and 1.15 V, for v0 against the threshold level.
+* a mismatch sample runs the quiet packet alone: only v0 has a sample row
 .param rip=0 rip_on=7m rip_cycles=200 ubase=0.9
+.csparam mismatch={MC_MM_SWITCH}
 .include cells/culspike_channel.spice
 .include cells/encoder_core.spice
 .include benches/channel_fixture.spice
@@ -19,6 +21,8 @@ save v(spike) v(in) v(xdut.thr) v(xdut.vg) v(vref) v(xdut.xcore.ph2e) v($busy_no
 tran 200n 16m 0 2u uic
 let busy = v($busy_node)
 wrdata jump_quiet.dat v(xdut.thr) v(in) v(spike) v(xdut.vg) v(vref) v(xdut.xcore.ph2e) busy
+echo "mismatch_sample $&mismatch" > jump_sample.txt
+if mismatch = 0
 alterparam rip=50m
 reset
 tran 200n 16m 0 2u uic
@@ -35,4 +39,5 @@ reset
 tran 200n 16m 0 2u uic
 let busy = v($busy_node)
 wrdata jump_high.dat v(xdut.thr) v(in) v(spike) v(xdut.vg) v(vref) v(xdut.xcore.ph2e) busy
+end
 .endc

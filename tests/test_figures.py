@@ -9,8 +9,8 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches", "post"))
 
 import figures  # noqa: E402
-from measure import (MeasureError, count_spikes, crossings, longest_inside,  # noqa: E402
-                     read_wrdata, settle_time, window_mean)
+from measure import (MeasureError, count_spikes, crossings, flag_errors,  # noqa: E402
+                     longest_inside, read_wrdata, settle_time, window_mean)
 
 VDD = 1.8
 
@@ -115,6 +115,41 @@ def test_jump_needs_exactly_one_packet(spikes):
         figures.jump_run(run, VDD)
 
 
+def write_jump_folder(folder, sample, names, v0s):
+    with open(os.path.join(folder, "jump_sample.txt"), "w") as f:
+        f.write(f"mismatch_sample {sample}\n")
+    for name, v0 in zip(names, v0s):
+        run = jump_run(v0=v0)
+        write(os.path.join(folder, f"jump_{name}.dat"), list(figures.JUMP_COLUMNS),
+              [run[c] for c in figures.JUMP_COLUMNS])
+
+
+def test_jump_corner_without_its_ripple_run_fails(tmp_path):
+    write_jump_folder(tmp_path, 0, ("quiet", "low", "high"), (0.05, 0.04, 0.06))
+    with pytest.raises(MeasureError):
+        figures.jump(str(tmp_path), VDD)
+
+
+def test_jump_mismatch_sample_reads_the_quiet_run_alone(tmp_path):
+    write_jump_folder(tmp_path, 1, ("quiet",), (0.055,))
+    got = figures.jump(str(tmp_path), VDD)
+    assert got["v0_mv"] == pytest.approx(55, abs=0.5)
+    assert "v0_ripple_mv" not in got and "v0_low_mv" not in got
+
+
+@pytest.mark.parametrize("text", ["", "mismatch_sample", "mismatch_sample 2",
+                                  "sample 1", "mismatch_sample 1 0"])
+def test_mismatch_sample_line_garbled_fails(tmp_path, text):
+    (tmp_path / "jump_sample.txt").write_text(text)
+    with pytest.raises(MeasureError):
+        figures.mismatch_sample(str(tmp_path), "jump")
+
+
+def test_mismatch_sample_line_missing_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        figures.mismatch_sample(str(tmp_path), "jump")
+
+
 def test_jump_single_pole_has_no_lag_or_undershoot():
     got = figures.jump_run(jump_run(), VDD)
     assert abs(got["lag_us"]) < 10
@@ -161,6 +196,7 @@ def test_jump_reads_every_run(tmp_path, long_stay):
     for name, run in runs.items():
         write(tmp_path / f"jump_{name}.dat", figures.JUMP_COLUMNS,
               [run[c] for c in figures.JUMP_COLUMNS])
+    (tmp_path / "jump_sample.txt").write_text("mismatch_sample 0\n")
     got = figures.jump(str(tmp_path), VDD)
     assert got["v0_mv"] == pytest.approx(50.0, rel=0.005)
     assert got["v0_ripple_mv"] == pytest.approx(52.0, rel=0.02)
@@ -252,23 +288,119 @@ def test_count_spikes_in_window():
         count_spikes(t, v, VDD, 2e-3, 4e-3)
 
 
+WIN_EDGES = [k * 10e-3 for k in range(1, 9)]
+SYNC = 5e-6   # speech follows win by about 2.5 clk periods
+
+
+def level(t, changes):
+    """A flag that toggles at each of changes, with 1 ns edges, starting low."""
+    v = np.zeros_like(t)
+    for k, when in enumerate(sorted(changes)):
+        v += (-1) ** k * VDD * np.clip((t - when) / 1e-9, 0, 1)
+    return v
+
+
+def channel_run(starts, speech=(20e-3 + SYNC, 60e-3 + SYNC)):
+    edges = np.concatenate([[w - 1e-9, w, w + 5e-9, w + 10e-9, w + 11e-9] for w in WIN_EDGES])
+    flips = np.concatenate([[c - 1e-9, c, c + 1e-9, c + 2e-9] for c in speech]) if speech else []
+    t = np.unique(np.concatenate([spike_grid(80e-3, starts), edges, flips]))
+    t = t[t <= 80e-3]
+    win = np.zeros_like(t)
+    for w in WIN_EDGES:
+        win += VDD * np.clip((t - w) / 10e-9, 0, 1) * np.clip((w + 5e-3 + 10e-9 - t) / 10e-9, 0, 1)
+    return {"time": t, "v(spike)": pulses(t, starts, 12e-6), "v(vdd)": np.full_like(t, VDD),
+            "i(vsup)": np.where((t > 20e-3) & (t < 40e-3), -0.5e-6, -0.3e-6),
+            "i(vrefs)": np.full_like(t, -1e-9),
+            figures.BUSY: pulses(t, [s - 0.7e-6 for s in starts], 40e-6),
+            "v(win)": win, "v(speech)": level(t, speech),
+            "v(onset)": np.zeros_like(t), "v(offset)": np.zeros_like(t)}
+
+
+def write_channel(path, run, columns=figures.CHANNEL_COLUMNS):
+    write(path / "channel.dat", columns, [run[c] for c in columns])
+
+
 @pytest.mark.parametrize("late", [(3, 1), (1, 3)])
 def test_channel_offset_takes_the_worse_window(tmp_path, late):
     starts = ([21e-3 + k * 0.9e-3 for k in range(7)]
               + [61e-3 + k * 2e-3 for k in range(late[0])]
               + [71e-3 + k * 2e-3 for k in range(late[1])])
-    t = spike_grid(80e-3, starts)
-    spike = pulses(t, starts, 12e-6)
-    vdd = np.full_like(t, VDD)
-    isup = np.where((t > 20e-3) & (t < 40e-3), -0.5e-6, -0.3e-6)
-    iref = np.full_like(t, -1e-9)
-    busy = pulses(t, [s - 0.7e-6 for s in starts], 40e-6)
-    write(tmp_path / "channel.dat", figures.CHANNEL_COLUMNS, [t, spike, vdd, isup, iref, busy])
+    write_channel(tmp_path, channel_run(starts))
     got = figures.channel(str(tmp_path), VDD)
     assert got["onset_spikes"] == 7
     assert got["offset_spikes"] == 3
     assert got["power_uw"] == pytest.approx(0.5 * VDD + 0.0005, rel=0.01)
     assert got["charge_per_spike_pc"] == pytest.approx(0.2e-6 * 20e-3 / 7 * 1e12, rel=0.01)
+    assert got["flag_errors"] == 0
+
+
+# speech's changes, and the window edges that a right count blames
+@pytest.mark.parametrize("speech, errors", [
+    ((20e-3 + SYNC, 60e-3 + SYNC), 0),
+    ((30e-3 + SYNC, 70e-3 + SYNC), 0),
+    ((20e-3 + SYNC, 70e-3 + SYNC), 0),
+    ((40e-3 + SYNC, 60e-3 + SYNC), 1),                        # rise at 40 ms: 30
+    ((20e-3 + SYNC,), 1),                                     # falls at 80 ms or never: 70
+    ((20e-3 + SYNC, 75e-3), 1),                               # falls inside a window: 70
+    ((20e-3 + SYNC, 40e-3 + SYNC, 50e-3 + SYNC, 60e-3 + SYNC), 1),  # off at 40 ms: 40
+    ((20e-3 + SYNC, 35e-3, 36e-3, 60e-3 + SYNC), 1),          # glitch inside a window: 30
+    ((), 3),                                                  # never rises: 30, 40, 50
+    ((10e-3 + SYNC, 60e-3 + SYNC), 1),                        # rise at 10 ms: 10
+    ((20e-3 - 1e-6, 60e-3 + SYNC), 1),                        # rise before the edge: 10
+    ((20e-3 + 15e-6, 60e-3 + SYNC), 1),                       # rise too late after it: 20
+    ((20e-3 + SYNC, 20e-3 + 6e-6, 20e-3 + 7e-6, 60e-3 + SYNC), 1),  # three changes at 20 ms
+    ((5e-3, 6e-3, 20e-3 + SYNC, 60e-3 + SYNC), 1),            # before the first edge: 10
+    ((40e-3 + SYNC,), 2),                                     # late on and never off: 30, 70
+    ((20e-3 + SYNC, 60e-3 + SYNC, 70e-3 + SYNC), 1),          # back on at 70 ms: 70
+])
+def test_channel_flag_errors(tmp_path, speech, errors):
+    write_channel(tmp_path, channel_run([21e-3 + k * 0.9e-3 for k in range(7)], speech))
+    assert figures.channel(str(tmp_path), VDD)["flag_errors"] == errors
+
+
+def test_flag_errors_of_a_toggle():
+    # a flag that goes high at each even edge and low at each odd one
+    edges = [1.0, 2.0, 3.0, 4.0]
+    t = np.linspace(0, 5.0, 5001)
+    flag = level(t, [2.0005, 3.0005, 4.0005])
+    assert flag_errors(t, flag, VDD / 2, edges, [{0}, {1}, {0}, {1}], 5.0, 0.01) == 0
+    assert flag_errors(t, flag, VDD / 2, edges, [{1}, {0}, {1}, {0}], 5.0, 0.01) == 4
+    assert flag_errors(t, flag, VDD / 2, edges, [{0, 1}] * 4, 5.0, 0.01) == 0
+    with pytest.raises(MeasureError):
+        flag_errors(t, flag, VDD / 2, edges, [{0}] * 3, 5.0, 0.01)
+    with pytest.raises(MeasureError):
+        flag_errors(t, flag, VDD / 2, edges, [{0}] * 4, 6.0, 0.01)
+    with pytest.raises(MeasureError):
+        flag_errors(t, flag, VDD / 2, edges, [{0}] * 4, 5.0, 2.0)
+
+
+def test_channel_flags_need_speech(tmp_path):
+    columns = tuple(c for c in figures.CHANNEL_COLUMNS if c != "v(speech)")
+    write_channel(tmp_path, channel_run([21e-3]), columns)
+    with pytest.raises(MeasureError):
+        figures.channel(str(tmp_path), VDD)
+
+
+def test_channel_empty_record_fails(tmp_path):
+    (tmp_path / "channel.dat").write_text(" ".join(figures.CHANNEL_COLUMNS) + "\n")
+    with pytest.raises(MeasureError):
+        figures.channel(str(tmp_path), VDD)
+
+
+def test_channel_flags_need_every_window_edge(tmp_path):
+    run = channel_run([21e-3])
+    run["v(win)"] = np.where((run["time"] > 39e-3) & (run["time"] < 46e-3), 0.0, run["v(win)"])
+    write_channel(tmp_path, run)
+    with pytest.raises(MeasureError):
+        figures.channel(str(tmp_path), VDD)
+
+
+def test_channel_flags_need_the_whole_run(tmp_path):
+    run = channel_run([21e-3])
+    short = run["time"] <= 75e-3
+    write_channel(tmp_path, {k: v[short] for k, v in run.items()})
+    with pytest.raises(MeasureError):
+        figures.channel(str(tmp_path), VDD)
 
 
 def test_idle_margin_sign(tmp_path):

@@ -13,6 +13,17 @@ the same 63% time, tau_d ln(1/0.9): zero for one pole, about the second time
 constant where that one is short. Spikes are rising edges
 of the spike net through vdd/2; busy_mid_us is the longest stay of the pulse
 generator's busy net between 20% and 80% of vdd.
+
+channel: flag_errors counts the window edges from 10 to 70 ms (rising edges of
+win through vdd/2) at which the co-simulated counter's speech flag, read
+through vdd/2 from 10 us after the edge (win's synchroniser and edge detector
+take three clk periods, 6 us at 0.5 MHz) until the next edge, breaks the
+expected sequence: low after 10 ms, high or low after 20 ms, high after 30, 40
+and 50 ms, high or low after 60 ms, low after 70 ms. So speech rises once, at
+the 20 or the 30 ms edge, falls once, at the 60 or the 70 ms edge, and makes no
+other change. An edge also counts if speech changes between the edge's 10 us
+and the next edge, or more than once within those 10 us; a change before the
+10 ms edge counts against it. The 80 ms edge ends the run and is not judged.
 """
 import math
 import os
@@ -20,8 +31,8 @@ import sys
 
 import numpy as np
 
-from measure import (MeasureError, corner_vdd, count_spikes, crossings, longest_inside,
-                     read_wrdata, run_folder, settle_time, window_mean)
+from measure import (MeasureError, corner_vdd, count_spikes, crossings, flag_errors,
+                     longest_inside, read_wrdata, run_folder, settle_time, window_mean)
 
 STEP_AT = 8e-3
 BASE_FROM, BASE_TO = 7.5e-3, 8.0e-3
@@ -37,8 +48,16 @@ JUMP_COLUMNS = ("time", "v(xdut.thr)", "v(in)", "v(spike)", "v(xdut.vg)", "v(vre
 IDLE_COLUMNS = ("time", "v(spike)", "v(xdut.thr)", "v(in)")
 SPIKE_COLUMNS = ("time", "v(spike)")
 BUSY_COLUMNS = ("time", "v(spike)", BUSY)
-CHANNEL_COLUMNS = ("time", "v(spike)", "v(vdd)", "i(vsup)", "i(vrefs)", BUSY)
+CHANNEL_COLUMNS = ("time", "v(spike)", "v(vdd)", "i(vsup)", "i(vrefs)", BUSY,
+                   "v(win)", "v(speech)", "v(onset)", "v(offset)")
 VREF = 0.5
+
+# speech after each window edge of the channel bench, and the run's end
+SPEECH_EXPECTED = ((10e-3, {0}), (20e-3, {0, 1}), (30e-3, {1}), (40e-3, {1}),
+                   (50e-3, {1}), (60e-3, {0, 1}), (70e-3, {0}))
+CHANNEL_END = 80e-3
+FLAG_SETTLE = 10e-6
+EDGE_SLACK = 1e-6
 
 
 def jump_run(run, vdd):
@@ -109,19 +128,36 @@ def busy_mid(t, busy, vdd):
     return longest_inside(t, busy, 0.2 * vdd, 0.8 * vdd, BUSY_FROM) * 1e6
 
 
+def mismatch_sample(folder, bench):
+    """True in a mismatch sample, False at a corner, from the line the deck writes."""
+    path = os.path.join(folder, f"{bench}_sample.txt")
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as f:
+        fields = f.read().split()
+    if len(fields) != 2 or fields[0] != "mismatch_sample" or fields[1] not in ("0", "1"):
+        raise MeasureError(f"{path}: not a mismatch_sample line")
+    return fields[1] == "1"
+
+
 def jump(folder, vdd):
+    # a mismatch sample runs the quiet packet alone, for the v0 sample row
+    names = ("quiet",) if mismatch_sample(folder, "jump") else ("quiet", "ripple", "low", "high")
     runs = {}
-    for name in ("quiet", "ripple", "low", "high"):
+    for name in names:
         path = os.path.join(folder, f"jump_{name}.dat")
         runs[name] = jump_run(read_wrdata(path, JUMP_COLUMNS), vdd)
-    quiet, ripple = runs["quiet"], runs["ripple"]
-    return {"v0_mv": quiet["v0_mv"], "tau_ms": quiet["tau_ms"],
-            "fit_tau_ms": quiet["fit_tau_ms"], "lag_us": quiet["lag_us"],
-            "decay_undershoot_mv": quiet["decay_undershoot_mv"],
-            "vg_error_mv": quiet["vg_error_mv"],
-            "v0_ripple_mv": ripple["v0_mv"], "vg_error_ripple_mv": ripple["vg_error_mv"],
-            "v0_low_mv": runs["low"]["v0_mv"], "v0_high_mv": runs["high"]["v0_mv"],
-            "busy_mid_us": max(run["busy_mid_us"] for run in runs.values())}
+    quiet = runs["quiet"]
+    figures = {"v0_mv": quiet["v0_mv"], "tau_ms": quiet["tau_ms"],
+               "fit_tau_ms": quiet["fit_tau_ms"], "lag_us": quiet["lag_us"],
+               "decay_undershoot_mv": quiet["decay_undershoot_mv"],
+               "vg_error_mv": quiet["vg_error_mv"],
+               "busy_mid_us": max(run["busy_mid_us"] for run in runs.values())}
+    if len(runs) > 1:
+        figures.update({"v0_ripple_mv": runs["ripple"]["v0_mv"],
+                        "vg_error_ripple_mv": runs["ripple"]["vg_error_mv"],
+                        "v0_low_mv": runs["low"]["v0_mv"], "v0_high_mv": runs["high"]["v0_mv"]})
+    return figures
 
 
 def idle(folder, vdd):
@@ -151,6 +187,25 @@ def late_windows(t, spike, vdd):
     return [count_spikes(t, spike, vdd, 60e-3, 70e-3), count_spikes(t, spike, vdd, 70e-3, 80e-3)]
 
 
+def window_edges(t, win, vdd, nominal):
+    """The measured rising edges of win next to each nominal edge time."""
+    rises = np.array(crossings(t, win, vdd / 2, True))
+    edges = []
+    for when in nominal:
+        near = rises[np.abs(rises - when) < EDGE_SLACK] if len(rises) else rises
+        if len(near) != 1:
+            raise MeasureError(f"win has {len(near)} rising edges at {when * 1e3:g} ms, not one")
+        edges.append(float(near[0]))
+    return edges
+
+
+def speech_errors(run, vdd):
+    t = run["time"]
+    edges = window_edges(t, run["v(win)"], vdd, [when for when, _ in SPEECH_EXPECTED])
+    return flag_errors(t, run["v(speech)"], vdd / 2, edges,
+                       [states for _, states in SPEECH_EXPECTED], CHANNEL_END, FLAG_SETTLE)
+
+
 def channel(folder, vdd):
     run = read_wrdata(os.path.join(folder, "channel.dat"), CHANNEL_COLUMNS)
     t, spike = run["time"], run["v(spike)"]
@@ -163,7 +218,8 @@ def channel(folder, vdd):
                "offset_spikes": max(late),
                "offset_spikes_60_70": late[0], "offset_spikes_70_80": late[1],
                "burst_spikes": burst, "power_uw": power * 1e6,
-               "busy_mid_us": busy_mid(t, run[BUSY], vdd)}
+               "busy_mid_us": busy_mid(t, run[BUSY], vdd),
+               "flag_errors": speech_errors(run, vdd)}
     if burst:
         extra = window_mean(t, supply, 20e-3, 40e-3) - window_mean(t, supply, 11e-3, 15e-3)
         figures["charge_per_spike_pc"] = extra * 20e-3 / burst * 1e12

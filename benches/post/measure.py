@@ -130,3 +130,32 @@ def settle_time(t, v, band):
     level = final + band if v[i] > final else final - band
     frac = (level - v[i]) / (v[i + 1] - v[i])
     return float(t[i] + frac * (t[i + 1] - t[i]))
+
+
+def flag_errors(t, flag, level, edges, allowed, end, settle):
+    """Window edges at which a logic flag leaves its expected sequence.
+
+    edges[k] is the time of window edge k and allowed[k] the set of states
+    (0, 1) that the flag may hold from settle after it until edges[k + 1], or
+    until end after the last edge. Edge k counts one error if the flag, read
+    against level at edges[k] + settle, holds a state outside allowed[k]; if it
+    crosses level between edges[k] + settle and the next edge; or if it crosses
+    level more than once within settle of edges[k]. Crossings before the first
+    edge count against the first edge, whose state must then hold from the
+    record's start."""
+    if len(edges) != len(allowed) or not edges:
+        raise MeasureError("flag_errors needs one set of allowed states for each edge")
+    if np.any(np.diff(edges) <= settle) or end <= edges[-1] + settle:
+        raise MeasureError("window edges closer together than the settling time")
+    check_window(t, t[0], end)
+    changes = np.array(crossings(t, flag, level, True) + crossings(t, flag, level, False))
+    stops = list(edges[1:]) + [end]
+    errors = 0
+    for k, (edge, stop) in enumerate(zip(edges, stops)):
+        start = t[0] if k == 0 else edge
+        held = float(np.interp(edge + settle, t, flag)) > level
+        wrong = int(held) not in allowed[k]
+        late = np.any((changes >= edge + settle) & (changes < stop))
+        early = changes[(changes >= start) & (changes < edge + settle)]
+        errors += bool(wrong or late or len(early) > (1 if k else 0))
+    return errors

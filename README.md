@@ -24,14 +24,18 @@ during a burst (extracted leaves).
                              └─┤├─┤◄── integrator_amp (+ = vref, − = vg)
                         cap_array: C = 20 units, Cs = 2 units of 0.5 pF
   ibias ─► bias_tree ─► comparator, integrator_amp, leak_ota, pulse_gen
-  spike, win, clk ─► window_counter (not built yet) ─► count, speech, onset, offset
+  spike, win, clk ─► window_counter (rtl/) ─► count, speech, onset, offset
 ```
 
 cells/ holds one hand-written SPICE subcircuit per block: the leaves bias_tree,
 comparator, pulse_gen, packet_switches, integrator_amp, cap_array and leak_ota, and
 the levels encoder_core (comparator, pulse_gen, packet_switches, integrator_amp,
 cap_array) and culspike_channel (encoder_core, leak_ota, bias_tree). benches/ holds
-plain ngspice decks and benches/post the project's readers of their output. layout/
+plain ngspice decks and benches/post the project's readers of their output. rtl/
+holds the window counter in SystemVerilog and window_counter_cosim, its wrapper with
+one packed input and one packed output for ngspice's d_cosim; `make cosim` compiles
+both with ngspice's vlnggen (Verilator) into build/cosim, and the channel bench runs
+the counter on the spike net there. layout/
 holds the klayout.db scripts that draw the core: devices.py (one function a device
 kind), one script a leaf, encoder_core.py (placement and wiring) and draw_core.py,
 the entry that `make layout` runs into build/gds.
@@ -136,6 +140,7 @@ its rows, the model, the two faults that come with those, and the datasheet.
 
     make          # the channel bench at tt: prints its figures (about 4 minutes)
     make layout   # the drawn core into build/gds (seconds)
+    make cosim    # the window counter for the channel bench into build/cosim (10 s)
     make test     # what CI runs: unit tests, the layout, signoff run of both
                   # configurations, the pending list
     make bench BENCH=jump CORNER=ss_cold    # one bench at one corner
@@ -143,7 +148,8 @@ its rows, the model, the two faults that come with those, and the datasheet.
 
 The project needs these tools: `signoff` (the sign-off command, which judges every
 row, and runs Magic, netgen and KLayout for DRC, LVS and extraction), ngspice, the
-SKY130 kit under $PDK_ROOT, make, python3 with numpy and pytest, and the klayout
+SKY130 kit under $PDK_ROOT, Verilator and a C++ compiler (for the co-simulated window
+counter), make, python3 with numpy and pytest, and the klayout
 Python module (.ci/run installs make, the Python packages and, where $PYTHON_EXE
 lacks it, klayout). Only a run whose last line is SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that everything that failed is on signoff/pending, and that is
@@ -155,6 +161,13 @@ what CI accepts while the design is being built.
   --samples 0`, 80 ms of transient, schematic leaves, reltol 1e-4) took 231 s of
   CPU time (one ngspice thread), measured with /usr/bin/time on 2026-12-22; 192 s
   at the default reltol before.
+- With the window counter co-simulated (d_cosim, Verilator, clk from a d_osc on the
+  digital side), the tt channel run took 357 s of CPU time and 77,294 time points,
+  against 354 s and 75,824 points for the deck without the counter, run beside it
+  on the same shared machine on 2026-12-23 (an earlier pair under more load: 453 and
+  428 s). Left at ngspice's default for circuits with XSPICE devices, which lowers
+  trtol from 7 to 1 for the whole circuit, the same run took 634 s and 128,583
+  points; the deck sets xtrtol=7. ss_cold took 363 s and ff_hot 449 s.
 - The CI run of commit 935df0e (.ci/run in a fresh clone with an empty HOME,
   2026-12-23 from 03:43 UTC) took 50 min 23 s wall and 276 min 47 s CPU (275 min
   32 s user, 1 min 15 s system) on the 8 cores of this machine, which it shared
@@ -165,7 +178,6 @@ what CI accepts while the design is being built.
   failure on signoff/pending, and tools/check_core_rows passed; the figures in
   Results are from it. The comparator's 33 runs (30 mismatch samples and three
   corners, each firing the pulse generator that it drives every 52 us while its
-  output is high) and the 13
-  jump runs are most of the CPU time. On a machine of 2 cores the same CPU time
+  output is high) and the 13 jump runs are most of the CPU time. On a machine of 2 cores the same CPU time
   would take about 140 minutes, past the 120-minute cut of a CI run, and CI misses
   its aim of 30 minutes on 8 cores.

@@ -211,3 +211,22 @@ limiter, whose gate is at vss, and the fill pmos is w = 1.68 um. The pulse
 bench now counts busy and ph1e edges against spikes (extra_edges, 63 with the
 old keeper at tt, 0 with the new one at tt, ss_cold and ff_hot, extracted) and
 fires a lone 10 ns trigger (one spike at each of those corners).
+
+## Window counter: an input high at reset release counted as an edge
+The spike and win synchronisers reset to zeros, so a spike that rose while reset
+was held, or win high at release, looked like a rising edge three clocks after
+release. The logic bench (tb/window_counter_tb.sv) gave failures = 20 at 0.5 and
+2 MHz: the first window after release counted a spike that had risen under
+reset, and with win also high at release a window closed at once, raising speech
+and onset a window early (n_on = 0 and 1). Fix: the synchroniser and
+edge-detector flops reset to ones, so only a rise after release is an edge;
+failures = 0.
+
+## Channel run 1.8 times slower with the counter co-simulated
+With the window counter added through d_cosim, the tt channel run took 634 s of
+CPU time and 128,583 time points against 424 s without it under the same load.
+ngspice lowers trtol from 7 to 1 for the whole circuit once it holds any XSPICE
+device ("Reducing trtol to 1 for xspice 'A' devices"). Fix: the deck sets
+xtrtol=7, which keeps the analog time steps of the run without the counter
+(77,294 points against 75,824, 357 s against 354 s); the clock is a d_osc on the
+digital side, so it forces no analog step.
