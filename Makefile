@@ -4,7 +4,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/culspike.toml
 CORE := signoff/encoder_core.toml
 
-.PHONY: all channel test unit layout cosim signoff pending bench crossings logic flow datasheet
+.PHONY: all channel test unit layout cosim signoff pending bench crossings logic flow datasheet amplitude
 
 all: channel
 
@@ -68,3 +68,10 @@ datasheet: layout cosim
 	$(SIGNOFF) sim $(CONFIG) channel comp --corner tt --samples 0 --out build/datasheet/tt
 	$(SIGNOFF) sim $(CONFIG) jump --corner tt,ss_cold,ff_hot --samples 0 --out build/datasheet/jump
 	$(PYTHON) tools/datasheet_plots build/datasheet/tt build/datasheet/jump doc
+
+# outside CI: spike count in the burst's first full window against burst
+# amplitude, from a fresh model bench at tt and three channel runs; writes
+# doc/amplitude.png and build/amplitude/amplitude.md
+amplitude: layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 --out build/amplitude
+	$(PYTHON) model/amplitude.py build/amplitude

@@ -106,8 +106,9 @@ with ``signoff sim`` at tt on the same day.
      - major
      - The model bench sweeps leak_ota's current into vg against x − u
        (−0.6 to +0.6 V at u = 0.6, 0.9 and 1.2 V) and the model uses it.
-     - The same sweep runs now as the ota bench at every corner; the model and
-       model_agreement are not yet covered (model work).
+     - The same sweep runs as the ota bench at every corner, and the model
+       bench sweeps it again for the model; model_agreement (at most 1 spike):
+       0 / 1 / 1 in runs of the model bench on 2026-12-23.
    * - 9. Bias in the jump bench's V0 readout
      - The step of u that fires the packet drives the OTA (about 2.6% of V0)
        and the decay after the jump was not removed: V0 read 0.8 to 2.4% off.
@@ -188,7 +189,11 @@ there.
        fault entry rebuilds the GDS with ``make layout``.
      - The fault comparator_no_hysteresis in signoff/culspike.toml (24 cross
        units leave both files; LVS still matches and hysteresis reads 0.61 mV
-       at tt on the patched copy's extraction).
+       at tt on the patched copy's extraction). The faults cs_three_units and
+       cs_three_units_model patch cells/cap_array.spice and the layout script
+       together (LVS of the patched array matches with three Cs units): v0 and
+       the model bench's V0 read 75.1 to 76.3 mV at the three corners in a run
+       of the faults check on 2026-12-23.
    * - 12. MIM plate order against the kit
      - Drawn with met3 on A and x, a schematic written ``a b`` and ``x vg``
        reverses all 22 units in LVS.
@@ -237,7 +242,8 @@ there.
        settle_ms; the model is to carry τp ≈ lag.
      - The project's row decay_undershoot (at most 1 mV): 0.10 / 0.002 /
        0.44 mV; lag 202 / 206 / 199 µs; settle 1.6 / 4.5 / 2.8 ms; in
-       the CI run of commit 92c4198 (2026-12-22, 23:13 UTC).
+       the CI run of commit 92c4198 (2026-12-22, 23:13 UTC). The model bench
+       fits τp to the same corner's decay: 354 / 351 / 364 µs (2026-12-23).
    * - 16. V0 against the threshold level
      - V0 was read only near x = 0.94 V.
      - minor

@@ -230,3 +230,18 @@ device ("Reducing trtol to 1 for xspice 'A' devices"). Fix: the deck sets
 xtrtol=7, which keeps the analog time steps of the run without the counter
 (77,294 points against 75,824, 357 s against 354 s); the clock is a d_osc on the
 digital side, so it forces no analog step.
+
+## Event model: refiring inside the comparator's hysteresis band
+The first event model kept the comparator high after a packet whenever u - x
+stayed above the falling trip point, so the pulse generator fired again at the
+end of its refractory time. At tt it fired six times at the start of the burst
+where the transistors fired five, and read 16 against 15 spikes in the 30 to
+40 ms window. In the channel run x overshoots its new level by about 100 mV for
+a few microseconds while the packet settles, which drives the comparator low;
+after the fifth packet u - x sat at 1 to 4 mV, inside the band, and the
+transistors did not refire. Fix: the model bench reads the overshoot from its
+jump run (109 / 107 / 101 mV at tt / ss_cold / ff_hot), and the model starts
+the comparator's decision afresh after each packet unless u - x stays above the
+falling trip point through the overshoot. onset_error_spikes went from 1 to 0
+at tt and stayed at 1 at ss_cold and ff_hot, where the windows differ by one
+spike of a shifted firing pattern.
