@@ -8,7 +8,7 @@ capacitor moves a charge packet into the integrator, so x jumps by
 V0 = Vref·Cs/C, designed for 50 mV; between spikes a leak OTA pulls x back toward
 u + Vm (Vm designed for 42 mV) with a time constant τd (designed for 1.17 ms). A window counter counts
 spikes in 10 ms windows and flags speech onsets (at least 4 spikes) and offsets
-(at most 1). In the run under Results, the channel draws 0.875 µW at typical
+(at most 1). In the run under Results, the channel draws 0.873 µW at typical
 during a burst (extracted leaves).
 
 ## Block diagram
@@ -71,16 +71,18 @@ ripple_quiet rows on it at every corner.
 
 ## Results
 
-Every locked row of the specification, from the CI run of commit 935df0e (.ci/run in
-a fresh clone, 2026-12-23, 03:43 UTC). In signoff/culspike.toml the five drawn leaves
-(comparator, pulse_gen, packet_switches, integrator_amp, cap_array) are simulated as
-extracted from their layouts (capacitance only) and bias_tree, leak_ota and the
-wiring of the levels above are schematics; signoff's table says "met on the
-schematic" for every row, since each bench holds at least one schematic block, and
-its notes name bias_tree and leak_ota as the only blocks without extraction.
-"extracted leaves" below means that run; "extracted core" means the flat extraction
-of the whole encoder_core with its wiring in `signoff run signoff/encoder_core.toml`
-of the same CI run. Mismatch rows give the range of their samples at tt.
+Every locked row of the specification, from the CI run of commit 2945d99 (.ci/run in
+a fresh clone, 2026-12-23 from 05:57 UTC), which ended SIGNOFF PASS for
+signoff/culspike.toml. There the five drawn leaves (comparator, pulse_gen,
+packet_switches, integrator_amp, cap_array) are simulated as extracted from their
+layouts (capacitance only) and bias_tree, leak_ota and the wiring of the levels above
+are schematics; signoff's table says "met on the schematic" for every analog row,
+since each bench holds at least one schematic block, and its notes name bias_tree
+and leak_ota as the only blocks without extraction. "extracted leaves" below means
+that run; "extracted core" means the flat extraction of the whole encoder_core with
+its wiring in `signoff run signoff/encoder_core.toml` of the same CI run. Mismatch
+rows give the range of their samples at tt. The datasheet (doc/datasheet.md) gives
+the project's own rows and the other figures of the run.
 
 | row | limit | tt | ss_cold | ff_hot | source, status |
 |---|---|---|---|---|---|
@@ -104,37 +106,37 @@ of the same CI run. Mismatch rows give the range of their samples at tt.
 | offset_typical | at most 1 spike, tt | 0 | | | extracted leaves, met |
 | onset_every_corner | at least 4 spikes | 16 | 13 | 18 | extracted leaves, met |
 | offset_every_corner | at most 1 spike | 0 | 0 | 0 | extracted leaves, met |
-| flags | no window | not built | | | pending |
+| flags | no window | 0 | 0 | 0 | extracted leaves with the co-simulated RTL, met |
 | power | at most 1.5 uW, tt | 0.873 | | | extracted leaves, met |
 | onset_small_burst (stretch) | at least 4 spikes | 10 | 10 | 10 | extracted leaves, met |
-| model_agreement | at most 1 spike | 0 | 1 | 1 | event model against extracted leaves, met (own run, see Model) |
-| logic_bench, logic_reset | none | not built | | | pending |
-| flow_setup_slack, flow_hold_slack, flow_routed | | not built | | | pending |
+| model_agreement | at most 1 spike | 0 | 1 | 1 | event model against extracted leaves, met |
+| logic_bench | no failure | 0 | | | RTL in Icarus, met |
+| logic_reset | no unknown output | 0 | | | RTL in Icarus, met |
+| flow_setup_slack | at least 0 ns | 397.26 | | | routed, slow and fast Liberty corners, met |
+| flow_hold_slack | at least 0 ns | 0.187 | | | routed, slow and fast Liberty corners, met |
+| flow_routed | no violation | 0 | | | routed, met |
 
-The project's own rows in the same run: busy_mid_us (longest time the pulse
-generator's busy net sits between 20% and 80% of vdd) is at most 0.05 us in the
-channel, jump, ripple and slow_burst benches at every corner; slow_burst (300 mV,
-100 Hz) gives 9 / 9 / 8 spikes in its onset window and none after; the pulse
-generator fires every 51.6 / 51.7 / 50.8 us under a held trigger with a ph2 of
-12.6 / 12.2 / 13.0 us, gives exactly one spike for a 10 ns trigger and no extra
-edge, and idles at 0.092 / 0.076 / 0.159 nA with no spike at power-up; the decay
-after a packet undershoots its final level by at most 0.44 mV (ff_hot).
+The four planted faults (the comparator's cross-coupled loads cut, the array's Cs of
+three units aimed at v0 and at the model's V0, and the onset compare written >) are
+caught in the same run, and the layout fault (one Cs unit wired to C) fails LVS of
+encoder_core. signoff/pending holds only the extracted-core rows that signoff refuses
+while bias_tree and leak_ota have no layout (tools/check_core_rows holds them to their
+limits instead). Every part of the specification is built. Known weaknesses and
+every design failure met so far are in doc/failures.md; the design reviews and what
+covers each finding are in doc/design_review.rst; the crossings are in
+doc/crossings.md.
 
-Other figures of that run (tt / ss_cold / ff_hot, extracted leaves): V0 at u = 0.65
-and 1.15 V reads 49.66 and 49.66 / 49.56 and 49.58 / 49.76 and 49.73 mV; the decay
-is 10% done 200 / 207 / 197 us later than a single pole of the same 63% time
-(lag_us, the leak loop's second time constant for the model); x settles within
-5 mV 4.1 / 6.0 / 2.9 ms after power-up (idle); vg is within 0.4 / 1.8 / 1.7 mV of
-vref when ph2e opens, and 3.1 / 2.0 / 0.6 mV under ripple; the channel draws
-0.72 uW at ss_cold and 1.10 uW at ff_hot, and 14 / 10 / 20 pC of supply charge a
-spike. The comparator draws 155 nA at tt. Known weaknesses and every design failure
-met so far are in doc/failures.md; the design reviews and what covers each finding
-are in doc/design_review.rst; the crossings are in doc/crossings.md.
+## Window counter
 
-signoff/pending lists what is not met or not built yet, with its reason: the
-extracted-core rows that signoff refuses while bias_tree and leak_ota have no layout
-(tools/check_core_rows holds them to their limits instead). Every part of the
-specification is built.
+rtl/window_counter.sv counts spikes in the 10 ms windows that win closes and raises
+speech with onset when a window holds at least N_on spikes, and drops it with offset
+when a window holds at most N_off (the datasheet has its ports). tb/ holds its
+self-checking Icarus bench and its reset test, which the command bench `logic` runs;
+flow/ takes it through OpenROAD-flow-scripts on sky130_fd_sc_hd (command bench
+`flow`). In the CI run above the routed counter has 183 standard cells (27
+flip-flops, 48 taps and 25 repair buffers among them), 1,536.5 um2 of cell area in a
+core of 3,743.6 um2, and meets timing at 2 MHz at the slow and fast corners with a 5%
+derate (setup slack 397.26 ns, hold slack 0.187 ns).
 
 ## Use
 
@@ -147,6 +149,9 @@ specification is built.
     make crossings   # outside CI: each block's shortest bench at the nine crossings
     make amplitude   # outside CI: spike count against burst amplitude, model and
                      # transistors at tt, into doc/amplitude.png (about 20 minutes)
+    make datasheet   # outside CI: the datasheet's other curves into doc/*.png
+    make logic       # the window counter's Icarus benches, outside signoff
+    make flow        # the window counter through the sky130hd OpenROAD flow
 
 The project needs these tools: `signoff` (the sign-off command, which judges every
 row, and runs Magic, netgen and KLayout for DRC, LVS and extraction), ngspice, the
@@ -168,10 +173,23 @@ burst amplitude, are in the datasheet (doc/datasheet.md, section Event model).
 
 ## Timings
 
-- The tt channel run (`signoff sim signoff/culspike.toml channel --corner tt
-  --samples 0`, 80 ms of transient, schematic leaves, reltol 1e-4) took 231 s of
-  CPU time (one ngspice thread), measured with /usr/bin/time on 2026-12-22; 192 s
-  at the default reltol before.
+- The CI run of commit 2945d99 (.ci/run in a fresh clone with an empty HOME,
+  2026-12-23 from 05:57 UTC, nothing else running) took 43 min 48 s wall and
+  256 min 34 s CPU (255 min 15 s user, 1 min 19 s system) on the 8 cores of this
+  machine, measured with /usr/bin/time and the shell's times. `signoff run
+  signoff/culspike.toml` spent 1550 s on its rows and 749 s on its four faults, and
+  `signoff run signoff/encoder_core.toml` 295 s on its rows. By the run folders'
+  times the comparator's 33 runs (30 mismatch samples, each firing the pulse
+  generator that it drives every 52 us while its output is high, and three corners)
+  took about 66 CPU minutes, the 13 jump runs 27, the model bench 24, the channel
+  bench 20, slow_burst 14, ripple 14, idle 11, small_burst 8, and encoder_core's
+  jump and ripple runs 29. On a machine of 2 cores the same CPU time would take
+  about 130 minutes, past the 120-minute cut of a CI run, and CI misses its aim of
+  30 minutes on 8 cores by about 14 minutes.
+- A mismatch sample of jump runs only the quiet packet (68 to 79 s against 257 s
+  for the four runs of a corner), and one of comp only the ramp (111 to 118 s
+  against 137 s), since only v0 and the offset have sample rows; this took about
+  40 CPU minutes off the run.
 - With the window counter co-simulated (d_cosim, Verilator, clk from a d_osc on the
   digital side), the tt channel run took 357 s of CPU time and 77,294 time points,
   against 354 s and 75,824 points for the deck without the counter, run beside it
@@ -179,16 +197,6 @@ burst amplitude, are in the datasheet (doc/datasheet.md, section Event model).
   428 s). Left at ngspice's default for circuits with XSPICE devices, which lowers
   trtol from 7 to 1 for the whole circuit, the same run took 634 s and 128,583
   points; the deck sets xtrtol=7. ss_cold took 363 s and ff_hot 449 s.
-- The CI run of commit 935df0e (.ci/run in a fresh clone with an empty HOME,
-  2026-12-23 from 03:43 UTC) took 50 min 23 s wall and 276 min 47 s CPU (275 min
-  32 s user, 1 min 15 s system) on the 8 cores of this machine, which it shared
-  with other simulation work at low priority for most of the run (a load of about
-  12). Of that, `signoff run signoff/culspike.toml` spent 2552 s on its rows and
-  145 s on its fault, and `signoff run signoff/encoder_core.toml` 314 s on its rows
-  and 2 s on its fault. It ended SIGNOFF OPEN for both configurations with every
-  failure on signoff/pending, and tools/check_core_rows passed; the figures in
-  Results are from it. The comparator's 33 runs (30 mismatch samples and three
-  corners, each firing the pulse generator that it drives every 52 us while its
-  output is high) and the 13 jump runs are most of the CPU time. On a machine of 2 cores the same CPU time
-  would take about 140 minutes, past the 120-minute cut of a CI run, and CI misses
-  its aim of 30 minutes on 8 cores.
+- The CI run of commit 935df0e (2026-12-23 from 03:43 UTC), before the window
+  counter and the model, took 50 min 23 s wall and 276 min 47 s CPU while other
+  simulation work shared the cores (a load of about 12).

@@ -15,7 +15,8 @@ array simulated as extracted from their layouts (capacitance only) and the bias 
 and leak OTA as schematics; "extracted core" is the flat extraction of the whole
 drawn core with its wiring; "model" is the event model; "RTL" and "routed" are the
 window counter's Icarus bench and its OpenROAD run. Unless a row says otherwise, the
-figures come from RUNREF.
+figures come from the CI run of commit 2945d99 (.ci/run in a fresh clone,
+2026-12-23 from 05:57 UTC), which ended SIGNOFF PASS for the channel's configuration.
 
 ## Function
 
@@ -74,14 +75,65 @@ counted once, in exactly one window, even when it straddles a window edge.
 |---|---|
 | supply vdd | 1.62 to 1.98 V, with up to 50 mV pp of 100 kHz square ripple |
 | temperature | 0 to 70 °C |
-| corners signed off | tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, 0 °C), ff_hot (ff, 1.98 V, 70 °C); the crossings of process, supply, temperature and passives are in Crossings |
+| corners signed off | tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, 0 °C, resistors and capacitors high), ff_hot (ff, 1.98 V, 70 °C, resistors and capacitors low); the nine crossings of process, supply, temperature and passives are recorded in Crossings |
 | input u | 0.9 V common mode; 10 mV peak idle tone, 300 mV peak burst at 1 kHz |
 | vref | 0.5 V |
 | ibias | 50 nA |
 
 ## Characteristics
 
-CHARTABLE
+The rows are the specification's locked rows and the project's own (pulse
+generator, slow burst, decay), each at tt, ss_cold and ff_hot unless a limit names
+one corner. Mismatch rows give the range of their samples at tt; offset_sigma is the
+sigma of 30 samples.
+
+| parameter | row | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|---|
+| V0, threshold step of one spike | v0 | 44 to 56 mV | 49.66 | 49.61 | 49.75 | extracted leaves |
+| V0 on the drawn core | v0 | 44 to 56 mV | 49.66 | 49.57 | 49.75 | extracted core |
+| V0 under 50 mV pp supply ripple | v0_ripple | 44 to 56 mV | 48.96 | 49.24 | 49.17 | extracted leaves |
+| V0 under ripple on the drawn core | v0_ripple | 44 to 56 mV | 48.97 | 49.21 | 49.18 | extracted core |
+| V0 with mismatch, tt | v0_mismatch | 44 to 56 mV | 48.29 to 51.05 (10 samples) | | | extracted leaves, mismatch samples |
+| tau_d, 63% decay time after one jump | tau_d | 0.8 to 1.7 ms | 1.208 | 1.323 | 1.128 | extracted leaves |
+| idle margin x - u after 10 ms | idle_margin | 30 to 60 mV | 43.93 | 39.85 | 50.85 | extracted leaves |
+| idle margin with mismatch, tt | idle_margin_mismatch | 30 to 60 mV | 40.92 to 48.58 (10 samples) | | | extracted leaves, mismatch samples |
+| spikes 5 to 10 ms after power-up | startup | 0 | 0 | 0 | 0 | extracted leaves |
+| comparator delay at 10 mV overdrive, worse edge | comp_delay | at most 15 us | 10.83 | 11.59 | 10.00 | extracted comparator |
+| comparator hysteresis | hysteresis | 7 to 17 mV | 11.56 | 10.34 | 13.09 | extracted comparator |
+| comparator offset sigma, 30 samples, tt | offset_sigma | at most 5 mV | 2.53 | | | extracted comparator, mismatch samples |
+| spikes under 50 mV pp ripple, 5 ms idle | ripple_quiet | 0 | 0 | 0 | 0 | extracted leaves |
+| the same on the drawn core | ripple_quiet | 0 | 0 | 0 | 0 | extracted core |
+| spikes under 200 mV pp ripple (stretch) | ripple_quiet_200mv | 0 | 0 | 0 | 0 | extracted leaves |
+| integrator loop phase margin | integrator_stability | at least 60 deg | 71.5 | 72.6 | 70.6 | extracted leaves |
+| spikes in the burst's first full window | onset_every_corner | at least 4 | 16 | 13 | 18 | extracted leaves |
+| most spikes in a window from 60 ms | offset_every_corner | at most 1 | 0 | 0 | 0 | extracted leaves |
+| flag errors of the co-simulated counter | flags | 0 | 0 | 0 | 0 | extracted leaves with the RTL |
+| analog power during the burst (20 to 40 ms) | power | at most 1.5 uW at tt | 0.873 | 0.717 | 1.105 | extracted leaves (the limit holds at tt) |
+| spikes in the first window of a 120 mV burst (stretch) | onset_small_burst | at least 4 | 10 | 10 | 10 | extracted leaves |
+| model against transistors, onset windows | model_agreement | at most 1 spike | 0 | 1 | 1 | model and extracted leaves |
+| V0 used by the model | model_v0 | 44 to 56 mV | 49.66 | 49.61 | 49.75 | model bench, extracted leaves |
+| busy between 20% and 80% of vdd, longest, channel | busy_settles_channel | at most 1 us | 0.040 | 0.035 | 0.037 | extracted leaves |
+| the same through a 100 Hz burst | busy_settles_slow_burst | at most 1 us | 0.040 | 0.035 | 0.031 | extracted leaves |
+| spikes, 20 to 30 ms of a 100 Hz burst | slow_burst_onset | at least 4 | 9 | 9 | 8 | extracted leaves |
+| most spikes in a window from 60 ms, 100 Hz burst | slow_burst_offset | at most 1 | 0 | 0 | 0 | extracted leaves |
+| refractory time | pulse_refractory | 30 to 70 us | 51.6 | 51.7 | 50.8 | extracted pulse_gen |
+| ph2 width | pulse_ph2 | 10 to 16 us | 12.63 | 12.22 | 13.02 | extracted pulse_gen |
+| pulse_gen idle current | pulse_idle_current | at most 20 nA | 0.092 | 0.076 | 0.159 | extracted pulse_gen |
+| undershoot of the decay below its final level | decay_undershoot | at most 1 mV | 0.10 | 0.00 | 0.44 | extracted leaves |
+
+
+Other figures of the same run (tt / ss_cold / ff_hot, extracted leaves): V0 at
+u = 0.65 and 1.15 V reads 49.66 and 49.66 / 49.56 and 49.58 / 49.76 and 49.73 mV;
+vg is within 0.4 / 1.8 / 1.7 mV of vref when ph2e opens, and 3.1 / 2.0 / 0.6 mV under
+ripple; x settles within 5 mV of its 10 ms value 4.1 / 6.0 / 2.9 ms after power-up;
+the decay starts 200 / 207 / 197 us later than a single pole of the same 63% time
+(the leak loop's mirror lag); a spike costs 14.3 / 9.6 / 20.6 pC of supply charge;
+the comparator draws 155 / 145 / 166 nA. The pulse generator gives exactly one spike
+for a 10 ns trigger, no spike at power-up with its trigger low, and no busy or ph1e
+edge beyond one each a spike, at every corner. The crossings (slow and cold, fast and
+hot at low supply, passives against transistors) are recorded in Crossings, with
+the weakest case for the integrator at fs_hot_high (fs, 1.98 V, 70 °C), where vg
+is 12.8 mV from vref when ph2e opens and V0 reads 50.63 mV.
 
 ## Window counter
 
@@ -99,14 +151,14 @@ Liberty corners with a 5% derate.
 
 | figure | value | source |
 |---|---|---|
-| logic bench failures | WIN_FAIL | RTL |
-| unknown outputs after reset | WIN_RESET | RTL |
-| flag_errors in the channel bench | WIN_FLAGS | RTL in the extracted-leaves channel |
-| worst setup slack, slow and fast | WIN_SETUP ns | routed |
-| worst hold slack, slow and fast | WIN_HOLD ns | routed |
-| detailed-route violations | WIN_ROUTE | routed |
-| standard cells | WIN_CELLS (27 flip-flops) | routed |
-| cell area, core area | WIN_AREA µm² | routed |
+| logic bench failures | 0 | RTL |
+| unknown outputs after reset | 0 | RTL |
+| flag_errors in the channel bench | 0 at tt, ss_cold and ff_hot | RTL in the extracted-leaves channel |
+| worst setup slack, slow and fast | 397.26 ns | routed |
+| worst hold slack, slow and fast | 0.187 ns | routed |
+| detailed-route violations | 0 | routed |
+| standard cells | 183 (27 flip-flops, 48 taps, 25 repair buffers) | routed |
+| cell area, core area | 1,536.5 µm², 3,743.6 µm² | routed |
 
 ## Event model
 
@@ -152,7 +204,8 @@ channel stimulus (the channel bench's sources, 0 to 40 ms, no counter) on the
 transistors, runs the model on the same u(t), and prints onset_error_spikes, the
 largest difference over the windows 20 to 30 and 30 to 40 ms, and v0_mv, the V0 that
 the model uses, with the counts and parameters. It never fits to the channel run.
-Runs of `signoff sim signoff/culspike.toml model` on 2026-12-23 (extracted leaves):
+From the CI run of commit 2945d99 (extracted leaves; earlier runs of `signoff sim
+signoff/culspike.toml model` on the same day gave the same figures):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -183,18 +236,19 @@ in the burst x sits near 1.2 V at the peaks. At ss_cold the transistors fired on
 (19.26 ms) where u - x had risen only to about 1.5 mV, under the bench's 5.2 mV
 rising trip point, and the model did not.
 
-The model bench took 422 / 411 / 441 s of user CPU time at tt / ss_cold / ff_hot
-(one ngspice thread, /usr/bin/time around `signoff sim` on this machine while other
-runs shared it, 2026-12-23): the channel run
-272 to 303 s, the packet 65 to 70 s, the comparator about 50 s, the pulse
-generator 6 s, the OTA sweep 8 to 13 s and the noise run 0.5 s.
+In that run the model bench's ngspice runs took 454 / 467 / 508 s of CPU time at
+tt / ss_cold / ff_hot (the bench's own ngspice_cpu_s): the channel run 305 / 308 /
+359 s, the packet 77 / 80 / 75 s, the comparator 55 / 59 / 58 s, the OTA sweep 9 to
+15 s, the pulse generator 6 s and the noise run 0.5 s.
 
 `make amplitude` maps the spike count of the burst's first full window (20 to 30 ms)
 against the burst's peak A, from a fresh model bench at tt: the model from 20 to
 640 mV in 10 mV steps, beside floor(A/V0), and the transistors (the channel stimulus
 with that burst, 0 to 40 ms) at 80, 160 and 320 mV. model/amplitude.py draws
-doc/amplitude.png and writes the table below into build/amplitude/amplitude.md; the
-run of 2026-12-23 (extracted leaves) took about 20 minutes.
+doc/amplitude.png and writes the table below into build/amplitude/amplitude.md. The
+table is from the simulations of `make amplitude` on 2026-12-23 (extracted leaves,
+about 20 minutes), read by a second run of model/amplitude.py after a fix to a path
+in it.
 
 | burst peak (mV) | model | floor(A/V0) | transistors |
 |---|---|---|---|
