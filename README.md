@@ -140,7 +140,7 @@ derate (setup slack 397.26 ns, hold slack 0.187 ns).
 
 ## Use
 
-    make          # the channel bench at tt: prints its figures (about 4 minutes)
+    make          # the channel bench at tt: prints its figures (about 6 minutes)
     make layout   # the drawn core into build/gds (seconds)
     make cosim    # the window counter for the channel bench into build/cosim (10 s)
     make test     # what CI runs: unit tests, the layout, signoff run of both
@@ -188,8 +188,8 @@ burst amplitude, are in the datasheet (doc/datasheet.md, section Event model).
   30 minutes on 8 cores by about 14 minutes.
 - A mismatch sample of jump runs only the quiet packet (68 to 79 s against 257 s
   for the four runs of a corner), and one of comp only the ramp (111 to 118 s
-  against 137 s), since only v0 and the offset have sample rows; this took about
-  40 CPU minutes off the run.
+  against 137 s), since only v0 and the offset have sample rows; by those runs' times (measured
+  side by side on a shared machine) that is about 40 CPU minutes less a CI run.
 - With the window counter co-simulated (d_cosim, Verilator, clk from a d_osc on the
   digital side), the tt channel run took 357 s of CPU time and 77,294 time points,
   against 354 s and 75,824 points for the deck without the counter, run beside it
