@@ -186,6 +186,12 @@ burst amplitude, are in the datasheet (doc/datasheet.md, section Event model).
   jump and ripple runs 29. On a machine of 2 cores the same CPU time would take
   about 130 minutes, past the 120-minute cut of a CI run, and CI misses its aim of
   30 minutes on 8 cores by about 14 minutes.
+  A comparator run spends about 570 time points on each firing of the pulse
+  generator at reltol 1e-4; at reltol 1e-3 the tt comp run took 63 s against 113 s
+  of analysis time, with hysteresis 11.48 against 11.56 mV (2026-12-23). Relaxing
+  reltol now that the pulse generator has no latch, with every corner and crossing
+  rerun, and leaving the u = 0.65 and 1.15 V packets out of encoder_core's jump
+  runs (about 7 CPU minutes), are the open ways back under the cut.
 - A mismatch sample of jump runs only the quiet packet (68 to 79 s against 257 s
   for the four runs of a corner), and one of comp only the ramp (111 to 118 s
   against 137 s), since only v0 and the offset have sample rows; by those runs' times (measured
