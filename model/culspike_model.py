@@ -92,26 +92,24 @@ def input_level(t, s):
 
 
 @numba.njit
+def bracket(value, grid):
+    """Index of the grid interval holding value and the fraction across it, held at the ends."""
+    n = len(grid)
+    if n == 1 or value <= grid[0]:
+        return 0, 0.0
+    if value >= grid[n - 1]:
+        return n - 2, 1.0
+    k = np.searchsorted(grid, value) - 1
+    return k, (value - grid[k]) / (grid[k + 1] - grid[k])
+
+
+@numba.njit
 def ota_current(d, u, table_d, table_u, table_i):
     """Bilinear in the table, held at its edges."""
-    n = len(table_d)
-    if d <= table_d[0]:
-        k, f = 0, 0.0
-    elif d >= table_d[n - 1]:
-        k, f = n - 2, 1.0
-    else:
-        k = np.searchsorted(table_d, d) - 1
-        f = (d - table_d[k]) / (table_d[k + 1] - table_d[k])
-    rows = len(table_u)
-    if rows == 1 or u <= table_u[0]:
-        j, g = 0, 0.0
-    elif u >= table_u[rows - 1]:
-        j, g = rows - 2, 1.0
-    else:
-        j = np.searchsorted(table_u, u) - 1
-        g = (u - table_u[j]) / (table_u[j + 1] - table_u[j])
+    k, f = bracket(d, table_d)
+    j, g = bracket(u, table_u)
     low = table_i[j, k] + f * (table_i[j, k + 1] - table_i[j, k])
-    if rows == 1:
+    if len(table_u) == 1:
         return low
     high = table_i[j + 1, k] + f * (table_i[j + 1, k + 1] - table_i[j + 1, k])
     return low + g * (high - low)
