@@ -96,9 +96,12 @@ with ``signoff sim`` at tt on the same day.
      - Only decks that co-simulate the counter carry clk, generated on the
        digital side at 0.5 MHz; the model compares on 0 to 40 ms without the
        counter; long benches set ``minutes``.
-     - The CPU time of the tt channel run (192 s) and the wall time of the
-       whole CI run, measured and written in the README. The counter's
-       co-simulation is not yet covered (window counter work).
+     - The CPU time of the tt channel run and the wall time of the whole CI
+       run, measured and written in the README. With the counter co-simulated
+       (clk from a d_osc on the digital side, xtrtol = 7) the tt channel run
+       took 357 s of CPU and 77,294 time points against 354 s and 75,824
+       without it (2026-12-23); the CI run of commit 2945d99 took 43 min 48 s
+       wall and 256 min 34 s CPU.
    * - 8. Large-signal leak absent from the model
      - In the burst x − u reaches 0.6 V; the linear law gives 35 spikes a
        window against 26 to 27 with a 3 nA limit, and ±10% in that limit moves
@@ -108,7 +111,7 @@ with ``signoff sim`` at tt on the same day.
        (−0.6 to +0.6 V at u = 0.6, 0.9 and 1.2 V) and the model uses it.
      - The same sweep runs as the ota bench at every corner, and the model
        bench sweeps it again for the model; model_agreement (at most 1 spike):
-       0 / 1 / 1 in runs of the model bench on 2026-12-23.
+       0 / 1 / 1 in the CI run of commit 2945d99 (2026-12-23, 05:57 UTC).
    * - 9. Bias in the jump bench's V0 readout
      - The step of u that fires the packet drives the OTA (about 2.6% of V0)
        and the decay after the jump was not removed: V0 read 0.8 to 2.4% off.
