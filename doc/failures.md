@@ -215,7 +215,7 @@ fires a lone 10 ns trigger (one spike at each of those corners).
 ## Window counter: an input high at reset release counted as an edge
 The spike and win synchronisers reset to zeros, so a spike that rose while reset
 was held, or win high at release, looked like a rising edge three clocks after
-release. The logic bench (tb/window_counter_tb.sv) gave failures = 20 at 0.5 and
+release. The logic bench (tb/window_counter_tb.sv, RTL in Icarus, 2026-12-23) gave failures = 20 at 0.5 and
 2 MHz: the first window after release counted a spike that had risen under
 reset, and with win also high at release a window closed at once, raising speech
 and onset a window early (n_on = 0 and 1). Fix: the synchroniser and
@@ -223,7 +223,8 @@ edge-detector flops reset to ones, so only a rise after release is an edge;
 failures = 0.
 
 ## Channel run 1.8 times slower with the counter co-simulated
-With the window counter added through d_cosim, the tt channel run took 634 s of
+With the window counter added through d_cosim, the tt channel run (signoff sim,
+extracted leaves, 2026-12-23) took 634 s of
 CPU time and 128,583 time points against 424 s without it under the same load.
 ngspice lowers trtol from 7 to 1 for the whole circuit once it holds any XSPICE
 device ("Reducing trtol to 1 for xspice 'A' devices"). Fix: the deck sets
@@ -235,7 +236,8 @@ digital side, so it forces no analog step.
 The first event model kept the comparator high after a packet whenever u - x
 stayed above the falling trip point, so the pulse generator fired again at the
 end of its refractory time. At tt it fired six times at the start of the burst
-where the transistors fired five, and read 16 against 15 spikes in the 30 to
+where the transistors fired five (model bench at tt, extracted leaves,
+2026-12-23), and read 16 against 15 spikes in the 30 to
 40 ms window. In the channel run x overshoots its new level by about 100 mV for
 a few microseconds while the packet settles, which drives the comparator low;
 after the fifth packet u - x sat at 1 to 4 mV, inside the band, and the
