@@ -192,6 +192,10 @@ burst amplitude, are in the datasheet (doc/datasheet.md, section Event model).
   reltol now that the pulse generator has no latch, with every corner and crossing
   rerun, and leaving the u = 0.65 and 1.15 V packets out of encoder_core's jump
   runs (about 7 CPU minutes), are the open ways back under the cut.
+- CI ran again on commit bffc7c5 (the model's table lookup folded into one helper,
+  docs; 2026-12-23 from 06:49 UTC, nothing else running): exit 0, SIGNOFF PASS for
+  signoff/culspike.toml with the same row values, 44 min 24 s wall and 262 min 36 s
+  CPU (261 min 10 s user, 1 min 26 s system), about 131 minutes on 2 cores.
 - A mismatch sample of jump runs only the quiet packet (68 to 79 s against 257 s
   for the four runs of a corner), and one of comp only the ramp (111 to 118 s
   against 137 s), since only v0 and the offset have sample rows; by those runs' times (measured
