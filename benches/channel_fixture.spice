@@ -8,11 +8,12 @@ vriph vrip1 vsup pulse(0 {rip/2} {rip_on} 5n 5n 4.995u 10u {rip_cycles})
 vripl vrip2 vrip1 pulse(0 {-rip/2} {rip_on+5u} 5n 5n 4.995u 10u {rip_cycles})
 rsup vrip2 vdd 1
 
-* reference and bias pull
+* reference, and the bias sink: no shunt resistance, so the pin carries
+* exactly ibias_pin
 vrefs vrefs 0 0.5
 rref vrefs vref 1k
-ib ibias 0 50n
-rb ibias 0 100meg
+.param ibias_pin=50n
+ib ibias 0 {ibias_pin}
 cb ibias 0 1p
 
 * input source impedance and spike load

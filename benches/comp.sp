@@ -9,8 +9,8 @@ vsup vsups 0 pwl(0 0 10u {vdd})
 rsup vsups vdd 1
 vamm vdd vddc 0
 vrefs vrefs 0 0.5
-ib ibias 0 50n
-rb ibias 0 100meg
+.param ibias_pin=50n
+ib ibias 0 {ibias_pin}
 cb ibias 0 1p
 vinn inns 0 0.9
 rinn inns inn 1k

@@ -13,8 +13,8 @@ vph2 ph2 0 {p2*vdd}
 
 * copy v: voltage injection
 rrefv vrefs vrefv 1k
-ibv ibiasv 0 50n
-rbv ibiasv 0 100meg
+.param ibias_pin=50n
+ibv ibiasv 0 {ibias_pin}
 cbv ibiasv 0 1p
 ruv us uv 10k
 xbiasv ibiasv nbcv pbcv nbiv pbiv nbov nbpv vdd 0 bias_tree
@@ -28,8 +28,7 @@ viv xv xov dc 0 ac 1
 
 * copy i: current injection
 rrefi vrefs vrefi 1k
-ibi ibiasi 0 50n
-rbi ibiasi 0 100meg
+ibi ibiasi 0 {ibias_pin}
 cbi ibiasi 0 1p
 rui us ui 10k
 xbiasi ibiasi nbci pbci nbii pbii nboi nbpi vdd 0 bias_tree

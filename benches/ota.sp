@@ -3,8 +3,8 @@ ota bench: leak_ota current into vg against x - u
 * supply and bias
 vsup vsup 0 {vdd}
 rsup vsup vdd 1
-iib ibias 0 50n
-rib ibias 0 100meg
+.param ibias_pin=50n
+iib ibias 0 {ibias_pin}
 cib ibias 0 1p
 xbias ibias nb_comp pb_comp nb_int pb_int nb_ota nb_pg vdd 0 bias_tree
 

@@ -7,8 +7,8 @@ vbt vdd_r vdd_bt 0
 vpg vdd_r vdd_pg 0
 
 * bias
-ibias ibias 0 50n
-rib ibias 0 100meg
+.param ibias_pin=50n
+ibias ibias 0 {ibias_pin}
 cib ibias 0 1p
 xbias ibias nb_comp pb_comp nb_int pb_int nb_ota nb_pg vdd_bt 0 bias_tree
 

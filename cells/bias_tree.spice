@@ -1,20 +1,19 @@
-* every line is 10 nA into one w = 1, l = 4 diode of its own type. narrow devices
-* do not scale with w in subthreshold, so blocks mirror with whole w = 1, l = 4
-* units, repeated
+* every line is 12.5 nA, a quarter of the 50 nA pin current, into one w = 1,
+* l = 4 diode of its own type. narrow devices do not scale with w in
+* subthreshold, so blocks mirror with whole w = 1, l = 4 units, repeated
 .subckt bias_tree ibias nb_comp pb_comp nb_int pb_int nb_ota nb_pg vdd vss
 
 * input diode
-xmp0a ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 50 nA in as five 10 nA units
+xmp0a ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 50 nA in as four 12.5 nA units
 xmp0b ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same unit as xmp0a
 xmp0c ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same unit as xmp0a
 xmp0d ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same unit as xmp0a
-xmp0e ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same unit as xmp0a
 
 * pmos copies into the nmos lines
-xmp1 nb_comp ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 10 nA
-xmp2 nb_int ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ 10 nA
-xmp3 nb_ota ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ 10 nA
-xmp4 nb_pg ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ 10 nA
+xmp1 nb_comp ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 12.5 nA
+xmp2 nb_int ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ 12.5 nA
+xmp3 nb_ota ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ 12.5 nA
+xmp4 nb_pg ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ 12.5 nA
 
 * nmos line diodes
 xmn1 nb_comp nb_comp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ line reference, 1/4
@@ -23,8 +22,8 @@ xmn3 nb_ota nb_ota vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.
 xmn4 nb_pg nb_pg vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ line reference, 1/4
 
 * pmos lines, fed from the nmos lines
-xmn5 pb_comp nb_comp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 10 nA
-xmn6 pb_int nb_int vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ 10 nA
+xmn5 pb_comp nb_comp vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 12.5 nA
+xmn6 pb_int nb_int vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ 12.5 nA
 xmp5 pb_comp pb_comp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ line reference, 1/4
 xmp6 pb_int pb_int vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ line reference, 1/4
 

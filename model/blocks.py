@@ -100,8 +100,8 @@ OTA_DECK = """
 * supply and bias
 vsup vsup 0 {vdd}
 rsup vsup vdd 1
-iib ibias 0 50n
-rib ibias 0 100meg
+.param ibias_pin=50n
+iib ibias 0 {ibias_pin}
 cib ibias 0 1p
 xbias ibias nb_comp pb_comp nb_int pb_int nb_ota nb_pg vdd 0 bias_tree
 
@@ -150,8 +150,8 @@ COMP_DECK = """
 vsup vsups 0 pwl(0 0 10u {vdd})
 rsup vsups vdd 1
 vrefs vrefs 0 0.5
-ib ibias 0 50n
-rb ibias 0 100meg
+.param ibias_pin=50n
+ib ibias 0 {ibias_pin}
 cb ibias 0 1p
 vinn inns 0 0.9
 rinn inns inn 1k
@@ -206,8 +206,8 @@ PULSE_DECK = """
 * the pulse bench's fixture; the trigger rises at 100 us and is held
 vsup sup 0 pwl(0 0 10u {vdd})
 rsup sup vdd 1
-ibias ibias 0 50n
-rib ibias 0 100meg
+.param ibias_pin=50n
+ibias ibias 0 {ibias_pin}
 cib ibias 0 1p
 xbias ibias nb_comp pb_comp nb_int pb_int nb_ota nb_pg vdd 0 bias_tree
 vtrig trig_src 0 pwl(0 0 100u 0 100.02u {vdd})
@@ -250,8 +250,8 @@ def pulse_generator(corner):
 NOISE_DECK = """
 vsup vsup 0 {vdd}
 rsup vsup vdd 1
-ib ibias 0 50n
-rb ibias 0 100meg
+.param ibias_pin=50n
+ib ibias 0 {ibias_pin}
 cb ibias 0 1p
 vinn inns 0 0.9
 rinn inns inn 1k
