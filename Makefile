@@ -63,10 +63,10 @@ crossings: layout
 	$(SIGNOFF) run crossings/crossings.toml
 
 # outside CI: the datasheet's curves (doc/*.png), from the channel and comp
-# benches at tt and the jump bench at every corner
+# benches at tt and the jump_levels bench at every corner
 datasheet: layout cosim
 	$(SIGNOFF) sim $(CONFIG) channel comp --corner tt --samples 0 --out build/datasheet/tt
-	$(SIGNOFF) sim $(CONFIG) jump --corner tt,ss_cold,ff_hot --samples 0 --out build/datasheet/jump
+	$(SIGNOFF) sim $(CONFIG) jump_levels --corner tt,ss_cold,ff_hot --samples 0 --out build/datasheet/jump
 	$(PYTHON) tools/datasheet_plots build/datasheet/tt build/datasheet/jump doc
 
 # outside CI: spike count in the burst's first full window against burst

@@ -1,5 +1,5 @@
 culspike channel: power-up, idle tone, 300 mV burst from 15 to 45 ms, idle to 80 ms, window counter co-simulated
-.param rip=0 rip_on=1 rip_cycles=1
+.param rip=0 rip_on=1 rip_cycles=1 bias_at=0
 .include cells/culspike_channel.spice
 .include cells/encoder_core.spice
 .include benches/channel_fixture.spice

@@ -1,6 +1,7 @@
 * culspike channel on its bench: supply ramp and ripple, reference, bias pull,
 * input through 10 kohm, spike loaded by the counter's input.
-* parameters: rip (ripple pp), rip_on, rip_cycles; the deck drives node ins
+* parameters: rip (ripple pp), rip_on, rip_cycles, ibias_pin and bias_at (when
+* the bias sink starts its 10 us ramp); the deck drives node ins
 
 * supply: 10 us ramp, then a square ripple of rip pp as two half sources
 vsup vsup 0 pwl(0 0 10u {vdd})
@@ -13,7 +14,7 @@ rsup vrip2 vdd 1
 vrefs vrefs 0 0.5
 rref vrefs vref 1k
 .param ibias_pin=50n
-ib ibias 0 {ibias_pin}
+ib ibias 0 pwl(0 0 {bias_at+1n} 0 {bias_at+10u} {ibias_pin})
 cb ibias 0 1p
 
 * input source impedance and spike load

@@ -1,5 +1,5 @@
 culspike idle: power-up with the idle tone, margin and late spikes
-.param rip=0 rip_on=1 rip_cycles=1
+.param rip=0 rip_on=1 rip_cycles=1 bias_at=0
 .include cells/culspike_channel.spice
 .include cells/encoder_core.spice
 .include benches/channel_fixture.spice

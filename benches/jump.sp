@@ -1,4 +1,5 @@
 culspike jump: one packet from a step of u, with and without supply ripple
+.param levels=0
 .control
 set busy_node = xdut.xcore.xpg.busy
 .endc

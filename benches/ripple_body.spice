@@ -1,7 +1,7 @@
 * the ripple bench's netlist and runs; the deck that includes it sets busy_node
 * 50 mV pp, 100 kHz, 5 ns edges from 8 to 13 ms; again at 200 mV pp.
 * benches/post/figures.py counts the spikes
-.param rip=50m rip_on=8m rip_cycles=500
+.param rip=50m rip_on=8m rip_cycles=500 bias_at=0
 .include cells/culspike_channel.spice
 .include cells/encoder_core.spice
 .include benches/channel_fixture.spice

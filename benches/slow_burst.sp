@@ -2,7 +2,7 @@ culspike slow burst: power-up, idle tone, 300 mV peak 100 Hz burst from 15 to 45
 * a slow input crosses the threshold with little overdrive, where a set pulse
 * that ended itself once parked the busy latch of an earlier pulse generator at
 * its metastable point
-.param rip=0 rip_on=1 rip_cycles=1
+.param rip=0 rip_on=1 rip_cycles=1 bias_at=0
 .include cells/culspike_channel.spice
 .include cells/encoder_core.spice
 .include benches/channel_fixture.spice

@@ -1,5 +1,5 @@
 culspike small burst: 120 mV peak from 15 ms, first full window
-.param rip=0 rip_on=1 rip_cycles=1
+.param rip=0 rip_on=1 rip_cycles=1 bias_at=0
 .include cells/culspike_channel.spice
 .include cells/encoder_core.spice
 .include benches/channel_fixture.spice

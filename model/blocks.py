@@ -292,7 +292,7 @@ def comparator_noise(corner):
 
 
 JUMP_DECK = """
-.param rip=0 rip_on=7m rip_cycles=200 ubase=0.9
+.param rip=0 rip_on=7m rip_cycles=200 bias_at=0 ubase=0.9
 LEVELS
 vin ins 0 pwl(0 {ubase} 8m {ubase} 8.0001m {ubase+0.08} 8.0201m {ubase+0.08} 8.0202m {ubase})
 
@@ -395,7 +395,7 @@ def load_parameters(path):
 # ---- the channel on transistors
 
 CHANNEL_DECK = """
-.param rip=0 rip_on=1 rip_cycles=1
+.param rip=0 rip_on=1 rip_cycles=1 bias_at=0
 LEVELS
 
 * idle tone plus a burst that starts and ends at zero crossings

@@ -50,3 +50,10 @@ def test_garbled_value_fails(tmp_path):
     rows = good_rows()
     rows[0] = ("v0", "tt", "4x.5")
     assert check_core_rows.main(["check_core_rows", CONFIG, values(tmp_path, rows)]) == 1
+
+
+def test_nan_or_infinite_value_fails(tmp_path):
+    for bad in ("nan", "inf", "-inf"):
+        rows = [r if r[:2] != ("v0", "tt") else ("v0", "tt", bad) for r in good_rows()]
+        failures = check_core_rows.check(CONFIG, values(tmp_path, rows))
+        assert len(failures) == 1 and "v0 at tt" in failures[0]

@@ -197,7 +197,7 @@ def test_jump_reads_every_run(tmp_path, long_stay):
         write(tmp_path / f"jump_{name}.dat", figures.JUMP_COLUMNS,
               [run[c] for c in figures.JUMP_COLUMNS])
     (tmp_path / "jump_sample.txt").write_text("mismatch_sample 0\n")
-    got = figures.jump(str(tmp_path), VDD)
+    got = figures.jump_levels(str(tmp_path), VDD)
     assert got["v0_mv"] == pytest.approx(50.0, rel=0.005)
     assert got["v0_ripple_mv"] == pytest.approx(52.0, rel=0.02)
     assert got["v0_low_mv"] == pytest.approx(48.0, rel=0.005)
@@ -205,13 +205,18 @@ def test_jump_reads_every_run(tmp_path, long_stay):
     assert got["busy_mid_us"] == pytest.approx(3.0, abs=0.4)
 
 
-def test_jump_missing_run_fails(tmp_path):
-    run = jump_run()
-    for name in ("quiet", "ripple", "low"):
-        write(tmp_path / f"jump_{name}.dat", figures.JUMP_COLUMNS,
-              [run[c] for c in figures.JUMP_COLUMNS])
+def test_jump_levels_missing_run_fails(tmp_path):
+    write_jump_folder(tmp_path, 0, ("quiet", "ripple", "low"), (0.05, 0.051, 0.049))
     with pytest.raises(MeasureError):
-        figures.jump(str(tmp_path), VDD)
+        figures.jump_levels(str(tmp_path), VDD)
+
+
+def test_jump_reads_quiet_and_ripple_alone(tmp_path):
+    write_jump_folder(tmp_path, 0, ("quiet", "ripple"), (0.047, 0.053))
+    got = figures.jump(str(tmp_path), VDD)
+    assert got["v0_mv"] == pytest.approx(47, abs=0.5)
+    assert got["v0_ripple_mv"] == pytest.approx(53, abs=0.5)
+    assert "v0_low_mv" not in got
 
 
 # ---- busy latch and settling
@@ -300,9 +305,23 @@ def level(t, changes):
     return v
 
 
-def channel_run(starts, speech=(20e-3 + SYNC, 60e-3 + SYNC)):
+def edge_flags(speech):
+    """onset and offset changes of a right counter: high for the window after
+    each change of speech that follows a window edge by SYNC."""
+    onset, offset = [], []
+    state = False
+    for change in sorted(speech):
+        state = not state
+        if any(abs(change - (w + SYNC)) < 1e-9 for w in WIN_EDGES):
+            (onset if state else offset).extend([change, change + 10e-3])
+    return onset, offset
+
+
+def channel_run(starts, speech=(20e-3 + SYNC, 60e-3 + SYNC), flags=None):
+    onset, offset = flags if flags is not None else edge_flags(speech)
     edges = np.concatenate([[w - 1e-9, w, w + 5e-9, w + 10e-9, w + 11e-9] for w in WIN_EDGES])
-    flips = np.concatenate([[c - 1e-9, c, c + 1e-9, c + 2e-9] for c in speech]) if speech else []
+    flips = np.concatenate([[c - 1e-9, c, c + 1e-9, c + 2e-9]
+                            for c in list(speech) + onset + offset] or [[]])
     t = np.unique(np.concatenate([spike_grid(80e-3, starts), edges, flips]))
     t = t[t <= 80e-3]
     win = np.zeros_like(t)
@@ -313,7 +332,7 @@ def channel_run(starts, speech=(20e-3 + SYNC, 60e-3 + SYNC)):
             "i(vrefs)": np.full_like(t, -1e-9),
             figures.BUSY: pulses(t, [s - 0.7e-6 for s in starts], 40e-6),
             "v(win)": win, "v(speech)": level(t, speech),
-            "v(onset)": np.zeros_like(t), "v(offset)": np.zeros_like(t)}
+            "v(onset)": level(t, onset), "v(offset)": level(t, offset)}
 
 
 def write_channel(path, run, columns=figures.CHANNEL_COLUMNS):
@@ -334,7 +353,8 @@ def test_channel_offset_takes_the_worse_window(tmp_path, late):
     assert got["flag_errors"] == 0
 
 
-# speech's changes, and the window edges that a right count blames
+# speech's changes, and the window edges that a right count blames; onset and
+# offset follow the changes that come SYNC after an edge
 @pytest.mark.parametrize("speech, errors", [
     ((20e-3 + SYNC, 60e-3 + SYNC), 0),
     ((30e-3 + SYNC, 70e-3 + SYNC), 0),
@@ -346,8 +366,8 @@ def test_channel_offset_takes_the_worse_window(tmp_path, late):
     ((20e-3 + SYNC, 35e-3, 36e-3, 60e-3 + SYNC), 1),          # glitch inside a window: 30
     ((), 3),                                                  # never rises: 30, 40, 50
     ((10e-3 + SYNC, 60e-3 + SYNC), 1),                        # rise at 10 ms: 10
-    ((20e-3 - 1e-6, 60e-3 + SYNC), 1),                        # rise before the edge: 10
-    ((20e-3 + 15e-6, 60e-3 + SYNC), 1),                       # rise too late after it: 20
+    ((20e-3 - 1e-6, 60e-3 + SYNC), 2),                        # rise before the edge: 10, onset 20
+    ((20e-3 + 15e-6, 60e-3 + SYNC), 2),                       # rise too late after it: 20, onset 30
     ((20e-3 + SYNC, 20e-3 + 6e-6, 20e-3 + 7e-6, 60e-3 + SYNC), 1),  # three changes at 20 ms
     ((5e-3, 6e-3, 20e-3 + SYNC, 60e-3 + SYNC), 1),            # before the first edge: 10
     ((40e-3 + SYNC,), 2),                                     # late on and never off: 30, 70
@@ -356,6 +376,34 @@ def test_channel_offset_takes_the_worse_window(tmp_path, late):
 def test_channel_flag_errors(tmp_path, speech, errors):
     write_channel(tmp_path, channel_run([21e-3 + k * 0.9e-3 for k in range(7)], speech))
     assert figures.channel(str(tmp_path), VDD)["flag_errors"] == errors
+
+
+# onset and offset against a right speech flag rising at 20 ms, falling at 60 ms
+ON = 20e-3 + SYNC
+OFF = 60e-3 + SYNC
+@pytest.mark.parametrize("onset, offset, errors", [
+    ([ON, ON + 10e-3], [OFF, OFF + 10e-3], 0),
+    ([], [OFF, OFF + 10e-3], 1),                          # no onset: 20
+    ([ON, ON + 10e-3], [], 1),                            # no offset: 60
+    ([ON, ON + 20e-3], [OFF, OFF + 10e-3], 1),            # onset held two windows: 30
+    ([ON, ON + 10e-3], [OFF, OFF + 20e-3], 1),            # offset held two windows: 70
+    ([ON + 10e-3, ON + 20e-3], [OFF, OFF + 10e-3], 2),    # onset a window late: 20, 30
+    ([ON, ON + 10e-3], [ON, ON + 10e-3, OFF, OFF + 10e-3], 1),  # offset with onset: 20
+    ([OFF, OFF + 10e-3], [ON, ON + 10e-3], 2),            # the two swapped: 20, 60
+    ([ON, ON + 10e-3, 45e-3, 46e-3], [OFF, OFF + 10e-3], 1),  # onset glitch in a window: 40
+])
+def test_channel_onset_and_offset_flags(tmp_path, onset, offset, errors):
+    write_channel(tmp_path, channel_run([21e-3 + k * 0.9e-3 for k in range(7)],
+                                        flags=(onset, offset)))
+    assert figures.channel(str(tmp_path), VDD)["flag_errors"] == errors
+
+
+def test_channel_flags_count_an_edge_once(tmp_path):
+    # speech, onset and offset all wrong at the 20 ms edge: one window
+    run = channel_run([21e-3], speech=(30e-3 + SYNC, 60e-3 + SYNC),
+                      flags=([], [ON, ON + 10e-3]))
+    write_channel(tmp_path, run)
+    assert figures.channel(str(tmp_path), VDD)["flag_errors"] == 3   # 20 (all three), 30, 60
 
 
 def test_flag_errors_of_a_toggle():
@@ -374,8 +422,9 @@ def test_flag_errors_of_a_toggle():
         flag_errors(t, flag, VDD / 2, edges, [{0}] * 4, 5.0, 2.0)
 
 
-def test_channel_flags_need_speech(tmp_path):
-    columns = tuple(c for c in figures.CHANNEL_COLUMNS if c != "v(speech)")
+@pytest.mark.parametrize("flag", ["v(speech)", "v(onset)", "v(offset)"])
+def test_channel_flags_need_every_flag(tmp_path, flag):
+    columns = tuple(c for c in figures.CHANNEL_COLUMNS if c != flag)
     write_channel(tmp_path, channel_run([21e-3]), columns)
     with pytest.raises(MeasureError):
         figures.channel(str(tmp_path), VDD)

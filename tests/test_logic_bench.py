@@ -32,3 +32,16 @@ def test_missing_or_garbled_figure_fails(name):
 def test_repeated_figure_fails():
     with pytest.raises(logic.BenchError):
         logic.figure(case("bench_clean.log") + "failures = 0\n", "failures")
+
+
+def test_checks_below_the_floor_fail():
+    text = case("bench_failing.log")
+    assert logic.checks_made(text, "window_counter_tb", "checks", 1000) == 1350
+    with pytest.raises(logic.BenchError):
+        logic.checks_made(text, "window_counter_tb", "checks", 1351)
+    with pytest.raises(logic.BenchError):
+        logic.checks_made(text.replace("checks = 1350", "checks = 0"), "window_counter_tb", "checks", 1)
+    with pytest.raises(logic.BenchError):
+        logic.checks_made(case("bench_cut.log"), "window_counter_tb", "checks", 1000)
+    with pytest.raises(logic.BenchError):
+        logic.checks_made(text.replace("checks = 1350\n", ""), "window_counter_tb", "checks", 1)

@@ -3,5 +3,6 @@ culspike jump on the flat extracted core: one packet from a step of u, with and 
 .control
 set busy_node = xdut.xcore.xpg_busy
 .endc
+.param levels=0
 .include benches/jump_body.spice
 .end

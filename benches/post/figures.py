@@ -24,6 +24,10 @@ the 20 or the 30 ms edge, falls once, at the 60 or the 70 ms edge, and makes no
 other change. An edge also counts if speech changes between the edge's 10 us
 and the next edge, or more than once within those 10 us; a change before the
 10 ms edge counts against it. The 80 ms edge ends the run and is not judged.
+onset must be high through the one window after the edge at which speech
+rose, as read, and low otherwise; offset likewise after the edge at which it
+fell. Each is read the same way as speech, and an edge counts once however
+many of the three flags break there.
 """
 import math
 import os
@@ -31,8 +35,9 @@ import sys
 
 import numpy as np
 
-from measure import (MeasureError, corner_vdd, count_spikes, crossings, flag_errors,
-                     longest_inside, read_wrdata, run_folder, settle_time, window_mean)
+from measure import (MeasureError, corner_vdd, count_spikes, crossings, flag_edge_errors,
+                     held_state, longest_inside, read_wrdata, run_folder, settle_time,
+                     window_mean)
 
 STEP_AT = 8e-3
 BASE_FROM, BASE_TO = 7.5e-3, 8.0e-3
@@ -140,9 +145,12 @@ def mismatch_sample(folder, bench):
     return fields[1] == "1"
 
 
-def jump(folder, vdd):
+def jump(folder, vdd, levels=False):
     # a mismatch sample runs the quiet packet alone, for the v0 sample row
-    names = ("quiet",) if mismatch_sample(folder, "jump") else ("quiet", "ripple", "low", "high")
+    if mismatch_sample(folder, "jump"):
+        names = ("quiet",)
+    else:
+        names = ("quiet", "ripple", "low", "high") if levels else ("quiet", "ripple")
     runs = {}
     for name in names:
         path = os.path.join(folder, f"jump_{name}.dat")
@@ -153,11 +161,16 @@ def jump(folder, vdd):
                "decay_undershoot_mv": quiet["decay_undershoot_mv"],
                "vg_error_mv": quiet["vg_error_mv"],
                "busy_mid_us": max(run["busy_mid_us"] for run in runs.values())}
-    if len(runs) > 1:
+    if "ripple" in runs:
         figures.update({"v0_ripple_mv": runs["ripple"]["v0_mv"],
-                        "vg_error_ripple_mv": runs["ripple"]["vg_error_mv"],
-                        "v0_low_mv": runs["low"]["v0_mv"], "v0_high_mv": runs["high"]["v0_mv"]})
+                        "vg_error_ripple_mv": runs["ripple"]["vg_error_mv"]})
+    if "low" in runs:
+        figures.update({"v0_low_mv": runs["low"]["v0_mv"], "v0_high_mv": runs["high"]["v0_mv"]})
     return figures
+
+
+def jump_levels(folder, vdd):
+    return jump(folder, vdd, levels=True)
 
 
 def idle(folder, vdd):
@@ -168,6 +181,19 @@ def idle(folder, vdd):
     return {"margin_mv": margin * 1e3,
             "late_spikes": count_spikes(t, run["v(spike)"], vdd, 5e-3, 10e-3),
             "settle_ms": settle_time(t, x, SETTLE_BAND) * 1e3}
+
+
+# the late bias bench: its sink starts at bias_at = 2 ms and the run ends 10 ms
+# later (benches/late_bias.sp)
+LATE_BIAS_AT, LATE_BIAS_END = 2e-3, 12e-3
+
+
+def late_bias(folder, vdd):
+    run = read_wrdata(os.path.join(folder, "late_bias.dat"), IDLE_COLUMNS)
+    t = run["time"]
+    end = LATE_BIAS_END
+    return {"spikes_after": count_spikes(t, run["v(spike)"], vdd, LATE_BIAS_AT + 5e-3, end),
+            "margin_mv": window_mean(t, run["v(xdut.thr)"] - run["v(in)"], end - 1e-3, end) * 1e3}
 
 
 def ripple(folder, vdd):
@@ -199,11 +225,21 @@ def window_edges(t, win, vdd, nominal):
     return edges
 
 
-def speech_errors(run, vdd):
+def flag_window_errors(run, vdd):
+    """Window edges at which speech, onset or offset breaks its sequence."""
     t = run["time"]
+    level = vdd / 2
     edges = window_edges(t, run["v(win)"], vdd, [when for when, _ in SPEECH_EXPECTED])
-    return flag_errors(t, run["v(speech)"], vdd / 2, edges,
-                       [states for _, states in SPEECH_EXPECTED], CHANNEL_END, FLAG_SETTLE)
+
+    def errors(flag, allowed):
+        return flag_edge_errors(t, run[flag], level, edges, allowed, CHANNEL_END, FLAG_SETTLE)
+
+    speech = errors("v(speech)", [states for _, states in SPEECH_EXPECTED])
+    held = [held_state(t, run["v(speech)"], level, edge + FLAG_SETTLE) for edge in edges]
+    before = [False] + held[:-1]
+    onset = errors("v(onset)", [{int(now and not was)} for now, was in zip(held, before)])
+    offset = errors("v(offset)", [{int(was and not now)} for now, was in zip(held, before)])
+    return sum(any(edge) for edge in zip(speech, onset, offset))
 
 
 def channel(folder, vdd):
@@ -219,7 +255,7 @@ def channel(folder, vdd):
                "offset_spikes_60_70": late[0], "offset_spikes_70_80": late[1],
                "burst_spikes": burst, "power_uw": power * 1e6,
                "busy_mid_us": busy_mid(t, run[BUSY], vdd),
-               "flag_errors": speech_errors(run, vdd)}
+               "flag_errors": flag_window_errors(run, vdd)}
     if burst:
         extra = window_mean(t, supply, 20e-3, 40e-3) - window_mean(t, supply, 11e-3, 15e-3)
         figures["charge_per_spike_pc"] = extra * 20e-3 / burst * 1e12
@@ -241,7 +277,7 @@ def slow_burst(folder, vdd):
             "busy_mid_us": busy_mid(t, run[BUSY], vdd)}
 
 
-BENCHES = {"jump": jump, "idle": idle, "ripple": ripple, "channel": channel,
+BENCHES = {"jump": jump, "jump_levels": jump_levels, "idle": idle, "late_bias": late_bias, "ripple": ripple, "channel": channel,
            "small_burst": small_burst, "slow_burst": slow_burst}
 
 

@@ -143,6 +143,11 @@ def flag_errors(t, flag, level, edges, allowed, end, settle):
     level more than once within settle of edges[k]. Crossings before the first
     edge count against the first edge, whose state must then hold from the
     record's start."""
+    return sum(flag_edge_errors(t, flag, level, edges, allowed, end, settle))
+
+
+def flag_edge_errors(t, flag, level, edges, allowed, end, settle):
+    """flag_errors edge by edge: a list of booleans, True where edge k errs."""
     if len(edges) != len(allowed) or not edges:
         raise MeasureError("flag_errors needs one set of allowed states for each edge")
     if np.any(np.diff(edges) <= settle) or end <= edges[-1] + settle:
@@ -150,12 +155,16 @@ def flag_errors(t, flag, level, edges, allowed, end, settle):
     check_window(t, t[0], end)
     changes = np.array(crossings(t, flag, level, True) + crossings(t, flag, level, False))
     stops = list(edges[1:]) + [end]
-    errors = 0
+    errors = []
     for k, (edge, stop) in enumerate(zip(edges, stops)):
         start = t[0] if k == 0 else edge
-        held = float(np.interp(edge + settle, t, flag)) > level
-        wrong = int(held) not in allowed[k]
+        wrong = int(held_state(t, flag, level, edge + settle)) not in allowed[k]
         late = np.any((changes >= edge + settle) & (changes < stop))
         early = changes[(changes >= start) & (changes < edge + settle)]
-        errors += bool(wrong or late or len(early) > (1 if k else 0))
+        errors.append(bool(wrong or late or len(early) > (1 if k else 0)))
     return errors
+
+
+def held_state(t, flag, level, when):
+    """The logic state of flag at when, read against level."""
+    return float(np.interp(when, t, flag)) > level
