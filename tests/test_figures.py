@@ -556,3 +556,27 @@ def test_jump_fit_weights_time_under_ripple():
     want = figures.jump_run(clean, VDD)
     assert got["v0_mv"] == pytest.approx(want["v0_mv"], rel=0.02)
     assert got["tau_ms"] == pytest.approx(want["tau_ms"], rel=0.02)
+
+
+def write_ripple(folder, name, starts):
+    t = spike_grid(13e-3, starts)
+    write(folder / name, figures.BUSY_COLUMNS,
+          [t, pulses(t, starts, 12e-6), pulses(t, [s - 0.7e-6 for s in starts], 40e-6)])
+
+
+@pytest.mark.parametrize("weak, strong", [(2, 0), (0, 3)])
+def test_ripple_counts_each_run_in_its_window(tmp_path, weak, strong):
+    # a spike before 8 ms is idle settling, not ripple
+    write_ripple(tmp_path, "ripple_50mv.dat", [1e-3] + [9e-3 + k * 1e-3 for k in range(weak)])
+    write_ripple(tmp_path, "ripple_200mv.dat", [1e-3] + [8.5e-3 + k * 1e-3 for k in range(strong)])
+    got = figures.ripple(str(tmp_path), VDD)
+    assert (got["spikes"], got["spikes_200mv"]) == (weak, strong)
+    alone = figures.ripple_50mv(str(tmp_path), VDD)
+    assert alone["spikes"] == weak and "spikes_200mv" not in alone
+
+
+def test_ripple_without_its_200mv_run_fails(tmp_path):
+    write_ripple(tmp_path, "ripple_50mv.dat", [])
+    assert figures.ripple_50mv(str(tmp_path), VDD)["spikes"] == 0
+    with pytest.raises(MeasureError):
+        figures.ripple(str(tmp_path), VDD)

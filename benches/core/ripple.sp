@@ -3,5 +3,6 @@ culspike ripple on the flat extracted core: idle tone under square supply ripple
 .control
 set busy_node = xdut.xcore.xpg_busy
 .endc
+.param strong=0
 .include benches/ripple_body.spice
 .end

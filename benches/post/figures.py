@@ -196,16 +196,22 @@ def late_bias(folder, vdd):
             "margin_mv": window_mean(t, run["v(xdut.thr)"] - run["v(in)"], end - 1e-3, end) * 1e3}
 
 
-def ripple(folder, vdd):
+def ripple(folder, vdd, strong=True):
     figures = {}
     mid = []
-    for name, path in (("spikes", "ripple_50mv.dat"), ("spikes_200mv", "ripple_200mv.dat")):
+    runs = (("spikes", "ripple_50mv.dat"), ("spikes_200mv", "ripple_200mv.dat"))
+    for name, path in runs if strong else runs[:1]:
         run = read_wrdata(os.path.join(folder, path), BUSY_COLUMNS)
         figures[name] = count_spikes(run["time"], run["v(spike)"], vdd, 8e-3, 13e-3)
         mid.append(busy_mid(run["time"], run[BUSY], vdd))
     figures["busy_mid_us"] = mid[0]
-    figures["busy_mid_200mv_us"] = mid[1]
+    if strong:
+        figures["busy_mid_200mv_us"] = mid[1]
     return figures
+
+
+def ripple_50mv(folder, vdd):
+    return ripple(folder, vdd, strong=False)
 
 
 def late_windows(t, spike, vdd):
@@ -277,7 +283,8 @@ def slow_burst(folder, vdd):
             "busy_mid_us": busy_mid(t, run[BUSY], vdd)}
 
 
-BENCHES = {"jump": jump, "jump_levels": jump_levels, "idle": idle, "late_bias": late_bias, "ripple": ripple, "channel": channel,
+BENCHES = {"jump": jump, "jump_levels": jump_levels, "idle": idle, "late_bias": late_bias, "ripple": ripple,
+           "ripple_50mv": ripple_50mv, "channel": channel,
            "small_burst": small_burst, "slow_burst": slow_burst}
 
 
