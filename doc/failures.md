@@ -247,3 +247,14 @@ the comparator's decision afresh after each packet unless u - x stays above the
 falling trip point through the overshoot. onset_error_spikes went from 1 to 0
 at tt and stayed at 1 at ss_cold and ff_hot, where the windows differ by one
 spike of a shifted firing pattern.
+
+## The bench's bias carried 13 to 23% more than 50 nA
+Every deck pulled ibias with a 50 nA sink and a 100 Mohm resistor in parallel, so
+the pin carried 50 nA + V(ibias)/100 Mohm: 59.0, 56.6 and 61.7 nA at tt, ss_cold
+and ff_hot (bias_tree's operating point on that fixture), and every timing figure,
+τd and the power were taken there. Fix: the sink alone with its 1 pF, 50 nA at the
+pin, and the bias tree's input diode of four units in place of five, so each line
+carries 12.5 nA. On the new bias the jump bench at tt read τd 1.146 ms and V0
+49.70 mV, and idle at tt, ss_cold and ff_hot a margin of 43.9, 39.8 and 50.8 mV
+(signoff sim, extracted leaves, 2026-12-23, before the comparator, integrator and
+OTA changes of the same day).
