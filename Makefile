@@ -63,11 +63,11 @@ crossings: layout
 	$(SIGNOFF) run crossings/crossings.toml
 
 # outside CI: the datasheet's curves (doc/*.png), from the channel and comp
-# benches at tt and the jump_levels bench at every corner
+# benches at tt and the jump_levels and ota benches at every corner
 datasheet: layout cosim
 	$(SIGNOFF) sim $(CONFIG) channel comp --corner tt --samples 0 --out build/datasheet/tt
-	$(SIGNOFF) sim $(CONFIG) jump_levels --corner tt,ss_cold,ff_hot --samples 0 --out build/datasheet/jump
-	$(PYTHON) tools/datasheet_plots build/datasheet/tt build/datasheet/jump doc
+	$(SIGNOFF) sim $(CONFIG) jump_levels ota --corner tt,ss_cold,ff_hot --samples 0 --out build/datasheet/corners
+	$(PYTHON) tools/datasheet_plots build/datasheet/tt build/datasheet/corners doc
 
 # outside CI: spike count in the burst's first full window against burst
 # amplitude, from a fresh model bench at tt and three channel runs; writes
