@@ -63,17 +63,79 @@ while j < 3
       let gm = (iv[kb] - iv[ka]) / (xv[kb] - xv[ka])
       let gm_ns = gm * 1e9
       let tau_ms = 10e-12 / gm * 1000
-      let inwin = abs(xv - xb) <= 0.15
-      let dev = abs(iv - gm * (xv - xb)) * inwin
-      let lin = vecmax(dev) / (gm * 0.15) * 100
       let isrc = iv[n-1] * 1e9
       let isnk = -iv[0] * 1e9
       echo "vm_mv = $&vm"
       echo "gm_ns = $&gm_ns"
       echo "tau_ms = $&tau_ms"
-      echo "lin_err_pct = $&lin"
       echo "isrc_na = $&isrc"
       echo "isnk_na = $&isnk"
+
+      * linear range: the smaller saturated current over gm
+      if gm > 0 & isrc > 0 & isnk > 0
+        let isat = isrc
+        if isnk < isrc
+          let isat = isnk
+        end
+        let vl = isat / gm_ns * 1000
+        echo "vl_mv = $&vl"
+      else
+        echo "error: gm or a saturated current not positive at u = $&uv"
+        let ok = 0
+      end
+
+      * 10% span: first point outwards, past the slope's own 10 mV, where the
+      * current leaves 10% of gm*(x - xb); found by linear interpolation
+      let line = gm * (xv - xb)
+      let excess = abs(iv - line) - 0.1 * abs(line)
+      let side = 0
+      while side < 2
+        let kf = -1
+        if side = 0
+          let k = ka
+          while k > 0
+            if excess[k-1] > 0
+              if kf < 0
+                let kf = k - 1
+              end
+            end
+            let k = k - 1
+          end
+        else
+          let k = kb
+          while k < n - 1
+            if excess[k+1] > 0
+              if kf < 0
+                let kf = k + 1
+              end
+            end
+            let k = k + 1
+          end
+        end
+        if kf < 0
+          echo "error: the current never leaves the 10% band on side $&side"
+          let ok = 0
+        else
+          if side = 0
+            let kin = kf + 1
+          else
+            let kin = kf - 1
+          end
+          if excess[kin] > 0
+            echo "error: the 10% band is left inside the slope window on side $&side"
+            let ok = 0
+          else
+            let xs = xv[kin] + (xv[kf] - xv[kin]) * (0 - excess[kin]) / (excess[kf] - excess[kin])
+            let span = (xs - xb) * 1000
+            if side = 0
+              echo "span10_lo_mv = $&span"
+            else
+              echo "span10_hi_mv = $&span"
+            end
+          end
+        end
+        let side = side + 1
+      end
     end
   else
     echo "error: $&nc zero crossings of the current at u = $&uv"

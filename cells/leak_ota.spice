@@ -1,23 +1,28 @@
 .subckt leak_ota inp inn out nb vdd vss
 
-* tail, 11 stacked units
-xmt1 t nb t1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ about 1.3 nA, sets gm: tau_d near 1.17 ms at tt
+* tail, 8 stacked units
+xmt1 t nb t1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ about 1.9 nA from a 12.5 nA line, 2.75 times a side at balance with the bump: tau_d near 1.17 ms at tt
 xmt2 t1 nb t2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same unit as xmt1
 xmt3 t2 nb t3 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same unit as xmt1
 xmt4 t3 nb t4 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same unit as xmt1
 xmt5 t4 nb t5 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same unit as xmt1
 xmt6 t5 nb t6 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same unit as xmt1
 xmt7 t6 nb t7 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same unit as xmt1
-xmt8 t7 nb t8 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same unit as xmt1
-xmt9 t8 nb t9 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same unit as xmt1
-xmt10 t9 nb t10 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same unit as xmt1
-xmt11 t10 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same unit as xmt1
+xmt8 t7 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same unit as xmt1
 
 * degeneration diodes
 xdx1 sx sx t vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ two 30 um2 units, low vgs
 xdx2 sx sx t vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ sized as xdx1
 xdu1 su su t vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ sized as xdx1
 xdu2 su su t vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ sized as xdx1
+
+* bump, a series pair from t to vdd that copies both diodes
+xmb1 bm sx t vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ 3 units on 2 diodes: takes 1.5*ix*iu/(ix+iu), vl up 1.4
+xmb2 bm sx t vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ sized as xmb1
+xmb3 bm sx t vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ sized as xmb1
+xmb4 vdd su bm vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 3 units on su, bump centred at balance
+xmb5 vdd su bm vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ sized as xmb1
+xmb6 vdd su bm vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ sized as xmb1
 
 * input pair, 1 against 4 units
 xmx dx inp sx vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ one unit, vm = ut*ln4/k
@@ -70,9 +75,6 @@ cw_t4 t4 vss 1f
 cw_t5 t5 vss 1f
 cw_t6 t6 vss 1f
 cw_t7 t7 vss 1f
-cw_t8 t8 vss 1f
-cw_t9 t9 vss 1f
-cw_t10 t10 vss 1f
 cw_pxa1 pxa1 vss 1f
 cw_pxa2 pxa2 vss 1f
 cw_pxa3 pxa3 vss 1f
@@ -91,6 +93,7 @@ cw_pub3 pub3 vss 1f
 cw_pub4 pub4 vss 1f
 cw_sx sx vss 3f
 cw_su su vss 3f
+cw_bm bm vss 3f
 cw_dx dx vss 5f
 cw_du du vss 5f
 cw_nd nd vss 5f

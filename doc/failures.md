@@ -258,3 +258,16 @@ carries 12.5 nA. On the new bias the jump bench at tt read τd 1.146 ms and V0
 49.70 mV, and idle at tt, ss_cold and ff_hot a margin of 43.9, 39.8 and 50.8 mV
 (signoff sim, extracted leaves, 2026-12-23, before the comparator, integrator and
 OTA changes of the same day).
+
+## Leak OTA: linear range short of 150 mV
+Single-diode degeneration of the lvt pair gives κeff near 0.40, and on the 50 nA
+bias the linear range VL = Isat/Gm read 130 / 120 / 144 mV at tt / ss_cold /
+ff_hot (ota bench, signoff sim, 2026-12-23). More degeneration would have cost
+headroom at 0.9 V and 1.62 V and σVm. Fix: a bump pair from the tail node to vdd
+(three lvt units on sx in series with three on su, the pair's own unit), which
+takes 1.5·ix·iu/(ix + iu) at balance and widens VL by about 1.4 without moving Vm,
+and a tail of 8 stacked units in place of 11 to keep Gm. VL then read 186 / 171 /
+209 mV, and 210 and 171 mV at ss 1.62 V 70 °C and ff 1.98 V 0 °C (schematic OTA,
+other leaves extracted). A first try with three diodes a side and bump units of
+4/3 left τd at tt at 1.136 ms, under its 1.13 to 1.19 ms centring window; two
+diodes a side with 3-unit positions gave 1.173 ms.
