@@ -71,7 +71,19 @@ while j < 3
       echo "isrc_na = $&isrc"
       echo "isnk_na = $&isnk"
 
-      * linear range: the smaller saturated current over gm
+      * linear range: the smaller saturated current over gm. both ends must
+      * have saturated (under 2% of change over their last 100 mV): with the
+      * tail off, leakage alone still crosses zero once
+      let flat_src = abs(iv[n-1] - iv[n-101]) / abs(iv[n-1])
+      let flat_snk = abs(iv[0] - iv[100]) / abs(iv[0])
+      if flat_src > 0.02
+        echo "error: the source current does not saturate at u = $&uv"
+        let ok = 0
+      end
+      if flat_snk > 0.02
+        echo "error: the sink current does not saturate at u = $&uv"
+        let ok = 0
+      end
       if gm > 0 & isrc > 0 & isnk > 0
         let isat = isrc
         if isnk < isrc

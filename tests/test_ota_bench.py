@@ -39,25 +39,29 @@ def test_tanh_known_answer(tmp_path):
 
 @pytest.mark.parametrize("wide_side", ["sink", "source"])
 def test_unequal_sides_take_the_smaller_current(tmp_path, wide_side):
-    # one side saturates at 2.6 nA over 0.3 V, the other at 1.3 nA over 0.15 V:
-    # the same Gm, VL from the smaller current, the wider span on the wide side
+    # one side saturates at 1.7333 nA over 0.2 V, the other at 1.3 nA over
+    # 0.15 V: the same Gm, VL from the smaller current, the wider span on the
+    # wide side
     narrow = "1.3n*tanh((v(x)-v(u)-0.04)/0.15)"
-    wide = "2.6n*tanh((v(x)-v(u)-0.04)/0.3)"
+    wide = "1.7333n*tanh((v(x)-v(u)-0.04)/0.2)"
+    wide_span = 0.5838 * 200
     sink, source = (wide, narrow) if wide_side == "sink" else (narrow, wide)
     code, got = run(tmp_path, f"(v(x)-v(u)-0.04)>0 ? {source} : {sink}")
     assert code == 0
     assert got["vl_mv"] == pytest.approx(150, rel=0.01)
     lo, hi = -got["span10_lo_mv"], got["span10_hi_mv"]
     if wide_side == "sink":
-        assert lo == pytest.approx(2 * SPAN, rel=0.05) and hi == pytest.approx(SPAN, rel=0.02)
+        assert lo == pytest.approx(wide_span, rel=0.02) and hi == pytest.approx(SPAN, rel=0.02)
     else:
-        assert hi == pytest.approx(2 * SPAN, rel=0.05) and lo == pytest.approx(SPAN, rel=0.02)
+        assert hi == pytest.approx(wide_span, rel=0.02) and lo == pytest.approx(SPAN, rel=0.02)
 
 
 @pytest.mark.parametrize("current", [
     "20n*(v(x)-v(u)-0.04)",                        # never saturates: no span
     "1n + 0.1n*tanh((v(x)-v(u)-0.04)/0.15)",       # never crosses zero
     "-1.3n*tanh((v(x)-v(u)-0.04)/0.15)",           # the wrong sign: sinks where it should source
+    "(v(x)-v(u)-0.04)>0 ? 1.3n*tanh((v(x)-v(u)-0.04)/0.15) : 3n*(v(x)-v(u)-0.04)",  # sink unsaturated
+    "(v(x)-v(u)-0.04)<0 ? 1.3n*tanh((v(x)-v(u)-0.04)/0.15) : 3n*(v(x)-v(u)-0.04)",  # source unsaturated
 ])
 def test_broken_current_fails(tmp_path, current):
     code, _ = run(tmp_path, current)

@@ -271,3 +271,9 @@ and a tail of 8 stacked units in place of 11 to keep Gm. VL then read 186 / 171 
 other leaves extracted). A first try with three diodes a side and bump units of
 4/3 left τd at tt at 1.136 ms, under its 1.13 to 1.19 ms centring window; two
 diodes a side with 3-unit positions gave 1.173 ms.
+A second design of the same fix (a bump of three diodes from the tail and the 1:4
+pair in series to vdd) reached VL 171 to 214 mV as well; the first was kept for
+its smaller σVm (idle margin σ 1.22 against 2.03 mV over ten samples at tt) and
+τd nearer the 1.17 ms centre. That work also showed that with the tail switched
+off, leakage alone crossed zero once and gave VL = 269 mV, so the ota bench now
+fails a sweep whose ends have not saturated.
