@@ -8,72 +8,53 @@ GAP = 0.4     # diffusion to diffusion or tap across a break
 PITCH = 0.5   # met1 tracks in a channel
 
 # rows of fingers, left to right: (device, gate, left strip, right strip, w, l).
-# neighbours share a strip where their nets agree; a dummy has every terminal on one net.
-# loads and mirrors are identical w = 1.2, l = 2 units
+# neighbours share a strip where their nets agree; a dummy has every terminal on one net
 
-# pmos loads of the nmos pair in two rows, one above the other: each row a side's drains
-# alternate, the upper row is the lower with a and b swapped, so a and b share one
-# centroid; diode and cross units alternate the same way. dummies on the supply end each
-# row, across a break where the end strip is a drain (one on a or b would load it)
+# lvt loads of the nmos pair, 0.42 x 8 units, in two rows: each row alternates the two
+# sides' drains and the upper row is the lower with a and b swapped, so a and b share
+# one centroid. dummies on the supply end each row, across a break where the end strip
+# is a drain
 CD1 = [
-    ("dum", "vdd", "vdd", "vdd", 1.2, 2),
-    ("xpax1", "b", "a", "vdd", 1.2, 2),
-    ("xpbd1", "b", "vdd", "b", 1.2, 2),
-    ("xpbx1", "a", "b", "vdd", 1.2, 2),
-    ("xpad1", "a", "vdd", "a", 1.2, 2),
-    ("xpax2", "b", "a", "vdd", 1.2, 2),
-    ("xpbd2", "b", "vdd", "b", 1.2, 2),
-    ("xpbx2", "a", "b", "vdd", 1.2, 2),
-    ("xpad2", "a", "vdd", "a", 1.2, 2),
-    ("xpax3", "b", "a", "vdd", 1.2, 2),
-    ("xpbd3", "b", "vdd", "b", 1.2, 2),
-    ("xpbx3", "a", "b", "vdd", 1.2, 2),
-    ("dum", "vdd", "vdd", "vdd", 1.2, 2),
+    ("dum", "vdd", "vdd", "vdd", 0.42, 8),
+    ("xpax1", "b", "a", "vdd", 0.42, 8),
+    ("xpbd1", "b", "vdd", "b", 0.42, 8),
+    ("xpbx1", "a", "b", "vdd", 0.42, 8),
+    ("xpad1", "a", "vdd", "a", 0.42, 8),
+    ("xpax2", "b", "a", "vdd", 0.42, 8),
+    ("xpbd2", "b", "vdd", "b", 0.42, 8),
+    ("xpbx2", "a", "b", "vdd", 0.42, 8),
+    ("dum", "vdd", "vdd", "vdd", 0.42, 8),
 ]
 CD2 = [
-    ("dum", "vdd", "vdd", "vdd", 1.2, 2),
-    ("xpbx4", "a", "b", "vdd", 1.2, 2),
-    ("xpad3", "a", "vdd", "a", 1.2, 2),
-    ("xpax4", "b", "a", "vdd", 1.2, 2),
-    ("xpbd4", "b", "vdd", "b", 1.2, 2),
-    ("xpbx5", "a", "b", "vdd", 1.2, 2),
-    ("xpad4", "a", "vdd", "a", 1.2, 2),
-    ("xpax5", "b", "a", "vdd", 1.2, 2),
-    ("xpbd5", "b", "vdd", "b", 1.2, 2),
-    ("xpbx6", "a", "b", "vdd", 1.2, 2),
-    ("xpad5", "a", "vdd", "a", 1.2, 2),
-    ("xpax6", "b", "a", "vdd", 1.2, 2),
-    ("dum", "vdd", "vdd", "vdd", 1.2, 2),
+    ("dum", "vdd", "vdd", "vdd", 0.42, 8),
+    ("xpbx3", "a", "b", "vdd", 0.42, 8),
+    ("xpad2", "a", "vdd", "a", 0.42, 8),
+    ("xpax3", "b", "a", "vdd", 0.42, 8),
+    ("xpbd3", "b", "vdd", "b", 0.42, 8),
+    ("xpbx4", "a", "b", "vdd", 0.42, 8),
+    ("xpad3", "a", "vdd", "a", 0.42, 8),
+    ("xpax4", "b", "a", "vdd", 0.42, 8),
+    ("dum", "vdd", "vdd", "vdd", 0.42, 8),
 ]
 
-# pmos mirrors in two rows: the e diode among its o copies, f and o copies alternating
+# lvt pmos mirrors, the same units: the copies of a and b, the e diode and its copy
 P1 = [
-    ("dum", "vdd", "vdd", "vdd", 1.2, 2),
-    ("xpf1", "b", "f", "vdd", 1.2, 2),
-    ("xpe1", "e", "vdd", "e", 1.2, 2),
-    ("xpe2", "e", "e", "vdd", 1.2, 2),
-    ("xpoe1", "e", "vdd", "o", 1.2, 2),
-    ("xpoa1", "a", "o", "vdd", 1.2, 2),
-    ("xpe3", "e", "vdd", "e", 1.2, 2),
-    ("xpe4", "e", "e", "vdd", 1.2, 2),
-    ("xpoa2", "a", "vdd", "o", 1.2, 2),
-    ("xpoe2", "e", "o", "vdd", 1.2, 2),
-    ("xpe5", "e", "vdd", "e", 1.2, 2),
-    ("dum", "vdd", "vdd", "vdd", 1.2, 2),
+    ("dum", "vdd", "vdd", "vdd", 0.42, 8),
+    ("xpf1", "b", "f", "vdd", 0.42, 8),
+    ("xpe1", "e", "vdd", "e", 0.42, 8),
+    ("xpe2", "e", "e", "vdd", 0.42, 8),
+    ("xpoa1", "a", "vdd", "o", 0.42, 8),
+    ("xpoe1", "e", "o", "vdd", 0.42, 8),
+    ("dum", "vdd", "vdd", "vdd", 0.42, 8),
 ]
 P2 = [
-    ("dum", "vdd", "vdd", "vdd", 1.2, 2),
-    ("xpoa3", "a", "vdd", "o", 1.2, 2),
-    ("xpoe3", "e", "o", "vdd", 1.2, 2),
-    ("xpf2", "b", "vdd", "f", 1.2, 2),
-    ("xpf3", "b", "f", "vdd", 1.2, 2),
-    ("xpoe4", "e", "vdd", "o", 1.2, 2),
-    ("xpoa4", "a", "o", "vdd", 1.2, 2),
-    ("xpf4", "b", "vdd", "f", 1.2, 2),
-    ("xpf5", "b", "f", "vdd", 1.2, 2),
-    ("xpoa5", "a", "vdd", "o", 1.2, 2),
-    ("xpoe5", "e", "o", "vdd", 1.2, 2),
-    ("dum", "vdd", "vdd", "vdd", 1.2, 2),
+    ("dum", "vdd", "vdd", "vdd", 0.42, 8),
+    ("xpoa2", "a", "vdd", "o", 0.42, 8),
+    ("xpoe2", "e", "o", "vdd", 0.42, 8),
+    ("xpf2", "b", "vdd", "f", 0.42, 8),
+    ("xpf3", "b", "f", "vdd", 0.42, 8),
+    ("xpoa3", "a", "vdd", "o", 0.42, 8),
+    ("dum", "vdd", "vdd", "vdd", 0.42, 8),
 ]
 
 # nmos tail
@@ -82,10 +63,9 @@ F = [
     ("xtn2", "nb", "tn", "vss", 1, 4),
     ("xtn3", "nb", "vss", "tn", 1, 4),
     ("xtn4", "nb", "tn", "vss", 1, 4),
-    ("xtn5", "nb", "vss", "tn", 1, 4),
 ]
 
-# the lvt pairs, common centroid (1 2 2 1 in finger pairs) between dummies
+# the pairs (nmos lvt, pmos plain), common centroid (1 2 2 1 in finger pairs) between dummies
 G = [
     ("dum", "tn", "tn", "tn", 1.5, 2),
     ("xmn1", "inp", "tn", "a", 1.5, 2),
@@ -113,78 +93,93 @@ H = [
 
 # pmos tail, pull-up and output pmos
 E = [
-    ("xtp4", "pb", "vdd", "tp", 1, 4),
-    ("xtp1", "pb", "tp", "vdd", 1, 4),
-    ("xtp2", "pb", "vdd", "tp", 1, 4),
-    ("xtp3", "pb", "tp", "vdd", 1, 4),
-    ("xp3a", "pb", "vdd", "p", 1, 4),
-    ("xp3b", "pb", "p", "vdd", 1, 4),
+    ("xtp1", "pb", "vdd", "tp", 1, 4),
+    ("xtp2", "pb", "tp", "vdd", 1, 4),
+    ("xtp3", "pb", "vdd", "tp", 1, 4),
+    ("xtp4", "pb", "tp", "vdd", 1, 4),
+    ("xp3", "pb", "vdd", "p", 1, 4),
     ("xpi", "p", "vdd", "out", 0.84, 1),
 ]
 
-# nmos mirrors like the pmos ones, then the pull-down and the output nmos
+# nmos mirrors (the c and d copies are the 0.6 x 2 load unit), then the pull-down and
+# the output nmos
 B1 = [
     ("dum", "vss", "vss", "vss", 1.2, 2),
     ("xnf1", "f", "f", "vss", 1.2, 2),
-    ("xne1", "d", "vss", "e", 1.2, 2),
-    ("xne2", "d", "e", "vss", 1.2, 2),
+    ("xne1", "d", "vss", "e", 0.6, 2),
+    ("xne2", "d", "e", "vss", 0.6, 2),
     ("xnof1", "f", "vss", "o", 1.2, 2),
-    ("xnoc1", "c", "o", "vss", 1.2, 2),
-    ("xne3", "d", "vss", "e", 1.2, 2),
-    ("xne4", "d", "e", "vss", 1.2, 2),
-    ("xnoc2", "c", "vss", "o", 1.2, 2),
-    ("xnof2", "f", "o", "vss", 1.2, 2),
-    ("xne5", "d", "vss", "e", 1.2, 2),
+    ("xnoc1", "c", "o", "vss", 0.6, 2),
     ("dum", "vss", "vss", "vss", 1.2, 2),
 ]
 B2 = [
     ("dum", "vss", "vss", "vss", 1.2, 2),
-    ("xnoc3", "c", "vss", "o", 1.2, 2),
-    ("xnof3", "f", "o", "vss", 1.2, 2),
+    ("xnof2", "f", "vss", "o", 1.2, 2),
+    ("xnoc2", "c", "o", "vss", 0.6, 2),
     ("xnf2", "f", "vss", "f", 1.2, 2),
     ("xnf3", "f", "f", "vss", 1.2, 2),
-    ("xnof4", "f", "vss", "o", 1.2, 2),
-    ("xnoc4", "c", "o", "vss", 1.2, 2),
-    ("xnf4", "f", "vss", "f", 1.2, 2),
-    ("xnf5", "f", "f", "vss", 1.2, 2),
-    ("xnoc5", "c", "vss", "o", 1.2, 2),
-    ("xnof5", "f", "o", "vss", 1.2, 2),
+    ("xnof3", "f", "vss", "o", 1.2, 2),
     ("dum", "vss", "vss", "vss", 1.2, 2),
     ("xn3", "o", "vss", "p", 1, 1),
     ("xni", "p", "vss", "out", 0.42, 1),
 ]
 
-# nmos loads of the pmos pair, placed as the pmos loads
+# nmos loads of the pmos pair, 0.6 x 2 units, placed as the pmos loads
 A1 = [
-    ("dum", "vss", "vss", "vss", 1.2, 2),
-    ("xncx1", "d", "c", "vss", 1.2, 2),
-    ("xndd1", "d", "vss", "d", 1.2, 2),
-    ("xndx1", "c", "d", "vss", 1.2, 2),
-    ("xncd1", "c", "vss", "c", 1.2, 2),
-    ("xncx2", "d", "c", "vss", 1.2, 2),
-    ("xndd2", "d", "vss", "d", 1.2, 2),
-    ("xndx2", "c", "d", "vss", 1.2, 2),
-    ("xncd2", "c", "vss", "c", 1.2, 2),
-    ("xncx3", "d", "c", "vss", 1.2, 2),
-    ("xndd3", "d", "vss", "d", 1.2, 2),
-    ("xndx3", "c", "d", "vss", 1.2, 2),
-    ("dum", "vss", "vss", "vss", 1.2, 2),
+    ("dum", "vss", "vss", "vss", 0.6, 2),
+    ("xncx1", "d", "c", "vss", 0.6, 2),
+    ("xndd1", "d", "vss", "d", 0.6, 2),
+    ("xndx1", "c", "d", "vss", 0.6, 2),
+    ("xncd1", "c", "vss", "c", 0.6, 2),
+    ("xncx2", "d", "c", "vss", 0.6, 2),
+    ("xndd2", "d", "vss", "d", 0.6, 2),
+    ("xndx2", "c", "d", "vss", 0.6, 2),
+    ("xncd2", "c", "vss", "c", 0.6, 2),
+    ("xncx3", "d", "c", "vss", 0.6, 2),
+    ("xndd3", "d", "vss", "d", 0.6, 2),
+    ("xndx3", "c", "d", "vss", 0.6, 2),
+    ("dum", "vss", "vss", "vss", 0.6, 2),
 ]
 A2 = [
-    ("dum", "vss", "vss", "vss", 1.2, 2),
-    ("xndx4", "c", "d", "vss", 1.2, 2),
-    ("xncd3", "c", "vss", "c", 1.2, 2),
-    ("xncx4", "d", "c", "vss", 1.2, 2),
-    ("xndd4", "d", "vss", "d", 1.2, 2),
-    ("xndx5", "c", "d", "vss", 1.2, 2),
-    ("xncd4", "c", "vss", "c", 1.2, 2),
-    ("xncx5", "d", "c", "vss", 1.2, 2),
-    ("xndd5", "d", "vss", "d", 1.2, 2),
-    ("xndx6", "c", "d", "vss", 1.2, 2),
-    ("xncd5", "c", "vss", "c", 1.2, 2),
-    ("xncx6", "d", "c", "vss", 1.2, 2),
-    ("dum", "vss", "vss", "vss", 1.2, 2),
+    ("dum", "vss", "vss", "vss", 0.6, 2),
+    ("xndx4", "c", "d", "vss", 0.6, 2),
+    ("xncd3", "c", "vss", "c", 0.6, 2),
+    ("xncx4", "d", "c", "vss", 0.6, 2),
+    ("xndd4", "d", "vss", "d", 0.6, 2),
+    ("xndx5", "c", "d", "vss", 0.6, 2),
+    ("xncd4", "c", "vss", "c", 0.6, 2),
+    ("xncx5", "d", "c", "vss", 0.6, 2),
+    ("xndd5", "d", "vss", "d", 0.6, 2),
+    ("xndx6", "c", "d", "vss", 0.6, 2),
+    ("xncd5", "c", "vss", "c", 0.6, 2),
+    ("xncx6", "d", "c", "vss", 0.6, 2),
+    ("dum", "vss", "vss", "vss", 0.6, 2),
 ]
+
+
+# met1 tracks of each channel, named from the row outwards (None an empty track, to
+# keep nets that swing apart or a gate and its drain from neighbours); a joined row's
+# far side uses the tracks of the row below it
+TRACKS = {
+    ("A1", "gate"): ["c", None, "d"],
+    ("A2", "strip"): ["vss"],
+    ("B1", "gate"): ["p", None, "c", "e", "d", "f", None, "o", "out"],
+    ("B1", "strip"): ["vss"],
+    ("B2", "strip"): ["vss"],
+    ("E", "gate"): ["pb", "p"],
+    ("E", "strip"): ["vdd", "tp", "p", "out"],
+    ("H", "gate"): ["inp", "inn"],
+    ("H", "strip"): ["c", "tp", "d"],
+    ("G", "gate"): ["inp", "inn"],
+    ("G", "strip"): ["a", "tn", "b", "vss"],
+    ("F", "gate"): ["nb"],
+    ("F", "strip"): ["vss", "tn"],
+    ("P1", "gate"): ["a", "e", "b", "f", None, "o"],
+    ("P1", "strip"): ["vdd"],
+    ("P2", "strip"): ["vdd"],
+    ("CD1", "gate"): ["a", None, "b"],
+    ("CD1", "strip"): ["vdd"],
+}
 
 
 def plan(units, x):
@@ -271,16 +266,6 @@ def hooks(row):
     return out
 
 
-def pack(spans):
-    # nets of one channel side whose spans keep apart share a slot: net -> slot
-    ends, slot = [], {}
-    for net, (a, b) in sorted(spans.items(), key=lambda kv: kv[1]):
-        i = next((i for i, e in enumerate(ends) if a > e + 0.7), len(ends))
-        ends[i:i + 1] = [b]
-        slot[net] = i
-    return slot, len(ends)
-
-
 def connect(c, row, ys, rail_y=None):
     # li from each terminal to its track (mcon there), and diode and dummy jumpers at the strap
     strips, gates = terms(row)
@@ -320,14 +305,13 @@ def tap_at(row, kind, net, x):
     return x + 0.41
 
 
-def row(units, kind, side, gate, strip, tap=None, rail=None, lvt=False, join=False, shift=0.0, order=None):
+def row(name, units, kind, side, gate, strip, tap=None, rail=None, lvt=False, join=False, shift=0.0):
     # a row with side taps of net tap at both ends, or else a rail tap along it;
     # gate and strip: the nets met on tracks at the gates' side and at the strips' side;
     # join: the row's lower side uses the tracks of the row below, and shift keeps the two
-    # rows' terminals apart in x; order: side -> the nets' tracks from the row outwards
-    # (None an empty one), to keep nets that swing apart or a gate and its drain from neighbours
-    r = {"kind": kind, "side": side, "gate": set(gate), "strip": set(strip), "rail": rail, "taps": [],
-         "lvt": lvt, "join": join, "order": order or {}}
+    # rows' terminals apart in x
+    r = {"name": name, "kind": kind, "side": side, "gate": set(gate), "strip": set(strip), "rail": rail,
+         "taps": [], "lvt": lvt, "join": join}
     x = tap_at(r, "n" if kind == "p" else "p", tap, shift) + GAP if tap else shift
     r["plan"] = plan(units, x)
     r["h"] = r["plan"]["h"]
@@ -340,22 +324,18 @@ def draw(layout):
     c = layout.create_cell("comparator")
     # rows bottom to top; gates face one channel and strips the other ("top": gates up)
     rows = [
-        row(A1, "n", "top", ["c", "d"], [], rail="vss", shift=0.81, order={"gate": ["c", None, "d"]}),
-        row(A2, "n", "bottom", ["c", "d"], ["vss"], tap="vss", join=True, shift=0.57),
-        row(B1, "n", "top", ["c", "d", "e", "f", "o"], ["vss"], tap="vss",
-            order={"gate": ["p", None, "c", "e", "d", "f", None, "o", "out"]}),
-        row(B2, "n", "bottom", ["c", "f", "o", "p", "out"], ["vss"], tap="vss", join=True, shift=0.12),
-        row(E, "p", "top", ["pb", "p"], ["tp", "vdd", "p", "out"], tap="vdd"),
-        row(H, "p", "top", ["inp", "inn"], ["c", "d", "tp"], tap="tp", lvt=True,
-            order={"strip": ["c", "tp", "d"]}),
-        row(G, "n", "bottom", ["inp", "inn"], ["a", "b", "tn", "vss"], tap="vss", lvt=True,
-            order={"strip": ["a", "tn", "b", "vss"]}),
-        row(F, "n", "top", ["nb"], ["tn", "vss"], tap="vss"),
-        row(P1, "p", "top", ["a", "b", "e", "f", "o"], ["vdd"], tap="vdd",
-            order={"gate": ["a", "e", "b", "f", None, "o"]}),
-        row(P2, "p", "bottom", ["a", "b", "e", "f", "o"], ["vdd"], tap="vdd", join=True, shift=0.12),
-        row(CD1, "p", "top", ["a", "b"], ["vdd"], tap="vdd", order={"gate": ["a", None, "b"]}),
-        row(CD2, "p", "bottom", ["a", "b"], [], rail="vdd", join=True, shift=1.38),
+        row("A1", A1, "n", "top", ["c", "d"], [], rail="vss", shift=0.81),
+        row("A2", A2, "n", "bottom", ["c", "d"], ["vss"], tap="vss", join=True, shift=0.57),
+        row("B1", B1, "n", "top", ["c", "d", "e", "f", "o"], ["vss"], tap="vss"),
+        row("B2", B2, "n", "bottom", ["c", "f", "o", "p", "out"], ["vss"], tap="vss", join=True, shift=0.12),
+        row("E", E, "p", "top", ["pb", "p"], ["tp", "vdd", "p", "out"], tap="vdd"),
+        row("H", H, "p", "top", ["inp", "inn"], ["c", "d", "tp"], tap="tp"),
+        row("G", G, "n", "bottom", ["inp", "inn"], ["a", "b", "tn", "vss"], tap="vss", lvt=True),
+        row("F", F, "n", "top", ["nb"], ["tn", "vss"], tap="vss"),
+        row("P1", P1, "p", "top", ["a", "b", "e", "f", "o"], ["vdd"], tap="vdd", lvt=True),
+        row("P2", P2, "p", "bottom", ["a", "b", "e", "f", "o"], ["vdd"], tap="vdd", join=True, shift=0.12, lvt=True),
+        row("CD1", CD1, "p", "top", ["a", "b"], ["vdd"], tap="vdd", lvt=True),
+        row("CD2", CD2, "p", "bottom", ["a", "b"], [], rail="vdd", join=True, shift=1.38, lvt=True),
     ]
     x1 = max(max([r["plan"]["x1"]] + [t["x1"] for t in r["taps"]]) for r in rows) + 0.2
 
@@ -363,7 +343,7 @@ def draw(layout):
     col = {"tp": 1.6, "a": 3.6, "c": 5.6, "inp": 7.6, "vss": 9.6, "vdd": 11.6, "b": 13.6, "inn": 15.4,
            "d": 17.2, "tn": 19.0, "o": 21.0, "e": 23.0, "f": 25.0, "p": 27.0, "out": 29.0}
 
-    # tracks: every band's spans (hooks and columns), packed into slots
+    # every band's terminals and columns, on the tracks of TRACKS
     def up(i):
         return "gate" if rows[i]["side"] == "top" else "strip"
 
@@ -381,12 +361,11 @@ def draw(layout):
         for net in band:
             if net in col:
                 band[net].append(col[net])
-    slots = {k: pack({n: (min(v), max(v)) for n, v in band.items()}) for k, band in spans.items()}
-    for i, r in enumerate(rows):
-        for side, nets in r["order"].items():
-            k = key(i, side)
-            assert set(spans[k]) <= set(nets), (i, side)
-            slots[k] = ({n: j for j, n in enumerate(nets) if n}, len(nets))
+    slots = {}
+    for k in spans:
+        nets = TRACKS[rows[k[0]]["name"], k[1]]
+        assert set(spans[k]) <= set(nets), (k, set(spans[k]) - set(nets))
+        slots[k] = ({n: j for j, n in enumerate(nets) if n}, len(nets))
     ys = {k: {} for k in spans}
 
     # a channel between two rows: the lower row's tracks upwards, then the upper row's downwards

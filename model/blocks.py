@@ -144,23 +144,27 @@ def leak_ota(corner):
 
 
 COMP_DECK = """
-* the comparator bench's fixture; inp ramps 0.8875 -> 0.9125 -> 0.8875 V at
-* its 50 mV/ms, then steps from 50 mV short of each trip point to 10 mV past it
-.param mode=0 vlo=0.85 vhi=0.86 vfh=0.9 vfl=0.84
+* the comparator bench's fixture and method at inn = 0.9 V: the trip points
+* found on a 50 uV/us ramp and re-crossed over 4 mV at 2 uV/us with trig held
+* low, then steps from 50 mV short of each trip point to 10 mV past it
+.param load=0
+.param ta=100u tb=1.1m tc=2.1m td=2.2m te=2.3m tf=2.4m tg=2.5m
+.param va=0.875 vb=0.925 vc=0.875 vd=0.875 ve=0.875 vf=0.875 vg=0.875
+.csparam half={vdd/2}
 vsup vsups 0 pwl(0 0 10u {vdd})
 rsup vsups vdd 1
-vrefs vrefs 0 0.5
 .param ibias_pin=50n
 ib ibias 0 {ibias_pin}
 cb ibias 0 1p
 vinn inns 0 0.9
 rinn inns inn 1k
-vramp inps inpm pwl(0 {0.8875*(1-mode)} 0.2m {0.8875*(1-mode)} 0.7m {0.9125*(1-mode)} 1.2m {0.8875*(1-mode)})
-vstep inpm 0 pwl(0 {mode*vlo} 0.2m {mode*vlo} 0.2001m {mode*vhi} 0.3m {mode*vhi} 0.3001m {mode*vfh} 0.4m {mode*vfh} 0.4001m {mode*vfl})
+vinp inps 0 pwl(0 {va} {ta} {va} {tb} {vb} {tc} {vc} {td} {vd} {te} {ve} {tf} {vf} {tg} {vg})
 rinp inps inp 1k
 xbias ibias nb_comp pb_comp nb_int pb_int nb_ota nb_pg vdd 0 bias_tree
 xcmp inp inn out pb_comp nb_comp vdd 0 comparator
-xpg out ph1 ph1e ph2 ph2e spike nb_pg vdd 0 pulse_gen
+rtrig out trig {load > 0 ? 1m : 1t}
+rpark trig 0 {load > 0 ? 1t : 1}
+xpg trig ph1 ph1e ph2 ph2e spike nb_pg vdd 0 pulse_gen
 cph1 ph1 0 10f
 cph1e ph1e 0 10f
 cph2 ph2 0 10f
@@ -170,26 +174,56 @@ cspike spike 0 10f
 .control
 set num_threads=1
 save v(inp) v(out)
-tran 1u 1.2m 0 1u uic
-meas tran trip_rise_v find v(inp) when v(out)=0.9 rise=1 from=0.2m
-meas tran trip_fall_v find v(inp) when v(out)=0.9 fall=1 from=0.7m
+tran 1u 2.1m 0 5u uic
+meas tran ramp_rise find v(inp) when v(out)=half rise=1 from=100u
+meas tran ramp_fall find v(inp) when v(out)=half fall=1 from=1.1m
+let r1 = ramp_rise - 2.5m
+let r2 = ramp_rise + 1.5m
+let f1 = ramp_fall + 2.5m
+let f2 = ramp_fall - 1.5m
+alterparam tb = 110u
+alterparam tc = 2.11m
+alterparam td = 2.12m
+alterparam te = 2.2m
+alterparam tf = 4.2m
+alterparam tg = 4.21m
+alterparam vb = $&r1
+alterparam vc = $&r2
+alterparam vd = $&f1
+alterparam ve = $&f1
+alterparam vf = $&f2
+alterparam vg = $&f2
+reset
+tran 1u 4.2m 0 5u uic
+meas tran trip_rise_v find v(inp) when v(out)=half rise=1 from=110u
+meas tran trip_fall_v find v(inp) when v(out)=half fall=1 from=2.12m
 echo "trip_rise_v = $&trip_rise_v"
 echo "trip_fall_v = $&trip_fall_v"
-let lo = trip_rise_v - 0.05
-let hi = trip_rise_v + 0.01
-let fh = trip_fall_v + 0.05
-let fl = trip_fall_v - 0.01
-alterparam mode = 1
-alterparam vlo = $&lo
-alterparam vhi = $&hi
-alterparam vfh = $&fh
-alterparam vfl = $&fl
+let s1 = trip_rise_v - 0.05
+let s2 = trip_rise_v + 0.01
+let s3 = trip_fall_v + 0.05
+let s4 = trip_fall_v - 0.01
+alterparam load = 1
+alterparam ta = 300u
+alterparam tb = 300.1u
+alterparam tc = 400u
+alterparam td = 400.1u
+alterparam te = 500u
+alterparam tf = 500.1u
+alterparam tg = 600u
+alterparam va = $&s1
+alterparam vb = $&s2
+alterparam vc = $&s2
+alterparam vd = $&s3
+alterparam ve = $&s3
+alterparam vf = $&s4
+alterparam vg = $&s4
 reset
-tran 100n 0.5m 0 100n uic
-meas tran t_rise when v(out)=0.9 rise=1 from=0.2m
-meas tran t_fall when v(out)=0.9 fall=1 from=0.4m
-let delay_rise_us = (t_rise - 0.20005m)*1e6
-let delay_fall_us = (t_fall - 0.40005m)*1e6
+tran 100n 600u 0 1u uic
+meas tran t_rise when v(out)=half rise=1 from=300u
+meas tran t_fall when v(out)=half fall=1 from=500u
+let delay_rise_us = (t_rise - 300.05u)*1e6
+let delay_fall_us = (t_fall - 500.05u)*1e6
 echo "delay_rise_us = $&delay_rise_us"
 echo "delay_fall_us = $&delay_fall_us"
 .endc
@@ -197,7 +231,7 @@ echo "delay_fall_us = $&delay_fall_us"
 
 
 def comparator(corner):
-    """Trip points on a slow ramp and delays at 10 mV overdrive, as the comparator bench."""
+    """Quasi-static trip points and delays at 10 mV overdrive past them, as the comparator bench."""
     text = corner.run("model_comp", "model bench: comparator trip points and delay", COMP_DECK)
     return fit.printed_figures(text, ["trip_rise_v", "trip_fall_v", "delay_rise_us", "delay_fall_us"])
 

@@ -277,3 +277,34 @@ its smaller σVm (idle margin σ 1.22 against 2.03 mV over ten samples at tt) an
 τd nearer the 1.17 ms centre. That work also showed that with the tail switched
 off, leakage alone crossed zero once and gave VL = 269 mV, so the ota bench now
 fails a sweep whose ends have not saturated.
+
+## Comparator: not rail-to-rail at 1.62 V
+The nmos pair's loads were pfet_01v8 units (|Vt| near 1 V), so at 1.62 V the pair
+left saturation near 1 V of input, where the pmos pair had no headroom either: at
+ss_cold the extracted comparator read 3.9 mV of hysteresis at 1.2 V, 32.3 mV and a
+55 µs rising delay at 1.35 V, and no trip at 1.5 V. Fix: the nmos pair's loads
+are long, narrow lvt units (0.42 × 8 µm, three diode and four cross a side), which
+hold a and b about 0.5 V below vdd. Four failures were met on the way, each on the
+comp bench (signoff sim, 2026-12-23):
+- Short lvt loads (w = 1, l = 2) sat only a few kT/q below vdd, and the off diode
+  stole the cross current: 5.9 mV at tt. Long narrow units at 4:3 fixed it.
+- With both pairs weighted equally at the push-pull node, the falling trip moved
+  by more than 4 mV between a fast and a slow ramp at ff_hot, and 5 of 30 samples
+  lost it. The pmos pair's copies into o are now two units of five, so the nmos
+  pair sets the trip points wherever both work.
+- An lvt pmos pair left saturation at 0.3 V (2.4 mV at fs, 1.62 V, 0 °C); the pmos
+  pair is plain pfet_01v8 at 6:5.
+- The extracted layout was about 1.6 times slower than the schematic (a and b
+  carry about 35 fF of wiring): 16.6 µs at 0.3 V at tt. A 4-unit pmos tail and
+  0.6/2 µm pmos-stage loads brought it to 12.4 µs.
+
+## Comparator bench: trip points read on a ramp, then a DC sweep
+Read on a 50 mV/ms ramp, each trip came late by the comparator's delay, so the
+comparator with its cross-coupled loads cut still read 0.61 mV of hysteresis.
+A DC sweep each way did not serve either: in the compatibility mode that signoff
+runs, ngspice re-solves each point and landed on either branch inside the window
+(seven flips in one sweep), and the pulse generator has no DC solution with its
+trigger high. Fix: each trip point is found on a 50 µV/µs ramp and re-crossed
+over 4 mV at 2 µV/µs (at most 0.03 mV late at 15 µs of delay) with the pulse
+generator's trigger parked low, and the delay steps start from those trip points.
+The faulted comparator now reads 0.097 mV at ss_cold.
