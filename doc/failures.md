@@ -308,3 +308,30 @@ trigger high. Fix: each trip point is found on a 50 µV/µs ramp and re-crossed
 over 4 mV at 2 µV/µs (at most 0.03 mV late at 15 µs of delay) with the pulse
 generator's trigger parked low, and the delay steps start from those trip points.
 The faulted comparator now reads 0.097 mV at ss_cold.
+
+## Integrator amplifier: the input offset set V0's spread
+Over ten jump samples at tt vg sat 0.4 to 14.3 mV from vref when ph2e opened and
+V0 read 48.29 to 51.05 mV: the lvt input pair (4 µm² a side, about 10.9 mV·µm of
+threshold spread in the kit) gave some 7.7 mV of offset sigma, and the drawn
+mirror was two w = 0.5 µm fingers where the schematic had w = 1 µm (another
+model bin). Fix: a plain pfet_01v8 pair of four 8 µm² units a side in common
+centroid (about 3.5 times better matched for its area, with 0.23 V left across
+the tail at ss, 1.62 V, 0 °C), a mirror of two 8 µm² units a side, the output
+stage as seven small units and the pull-up as seven 12.5 nA units (145 nA at rest
+in all), and the layout drawn device for device as the schematic. V0 over ten
+samples at tt then read 49.19 to 50.60 mV (jump, extracted leaves, signoff sim,
+2026-12-23). Failures met on the way (intloop and a one-packet deck, schematic):
+- A larger mirror and less output current, to come down to 150 nA, moved the
+  n2 pole into the crossover: 38 to 56 degrees at ff_hot.
+- A series resistor of three long nfets (about 1 MΩ) on the Miller capacitor
+  gave 71 degrees but put its zero near the crossover, and its slow tail left vg
+  13 to 16 mV from vref when ph2e opened.
+- Raising the tail current only during ph2 raised the crossover faster than the
+  second pole: 50 degrees in the packet phase.
+- vg overshoots by 100 to 130 mV after it slews and is still moving through
+  3 to 10 mV when ph2e opens about 8 µs later, in the old circuit too, so the
+  vg error swings with each candidate and with ph2e's timing.
+The circuit kept has a nulling resistor of two triode units of w = 0.42,
+l = 18.5 µm on vdd and a 0.55 pF Miller capacitor: 72.3 / 86.2 / 63.0 degrees at
+tt / ss_cold / ff_hot (intloop, extracted leaves), and vg 1.15 / 9.24 / 0.57 mV
+from vref when ph2e opens. ss_cold misses the plan's 2.5 mV; it is listed as open.
