@@ -51,16 +51,16 @@ far side. doc/encoder_core_layout.png is drawn by layout/plot_core.py.
 
 | cell | size (um) | area (um2) |
 |---|---|---|
-| comparator | 33.62 x 48.02 | 1,614 |
+| comparator | 77.90 x 45.20 | 3,521 |
 | pulse_gen | 75.20 x 31.86 | 2,396 |
 | packet_switches | 9.37 x 7.85 | 74 |
-| integrator_amp | 49.06 x 19.85 | 974 |
+| integrator_amp | 49.06 x 26.50 | 1,300 |
 | cap_array | 114.66 x 79.14 | 9,074 |
-| encoder_core | 158.91 x 122.10 | 19,404 |
+| encoder_core | 203.19 x 122.10 | 24,810 |
 
 The sizes are the bounding boxes of build/gds/CELL.gds as the scripts draw them on
-2026-12-23; encoder_core's area is also the figure encoder_core.area_um2 of
-`signoff run signoff/encoder_core.toml`.
+2026-12-23 (commit f2ed553); encoder_core's area is also the figure
+encoder_core.area_um2 of `signoff run signoff/encoder_core.toml --only drawn`.
 
 Two configurations sign the design off. signoff/culspike.toml holds every locked row
 and simulates the five drawn leaves as extracted from their layouts, with bias_tree,
