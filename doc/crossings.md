@@ -1,6 +1,6 @@
 # Crossings
 
-Each block's shortest bench (comp, jump, idle, intloop, pulse and ota) runs once at
+Each block's shortest bench (comp, jump, idle, late_bias, intloop, pulse and ota) runs once at
 the nine crossings that the specification's ranges allow, outside CI, with
 `make crossings` (crossings/crossings.toml, the drawn leaves extracted, bias_tree
 and leak_ota as schematics). The configuration repeats the specification's limits
@@ -175,3 +175,102 @@ fs_hot_high is still the weak case for the integrator: vg is 12.8 mV from vref
 when ph2e opens (11.2 mV under ripple), and V0 reads 50.63 mV there, against
 49.6 to 49.8 mV at the other crossings, well inside 44 to 56 mV. The ota bench
 again did not run, as no row of this configuration reads it.
+
+## Fourth run: the true 50 nA bias and the review repairs (2026-12-23, from 16:44 UTC)
+
+`make crossings` on commit f2ed553: every deck biased with a 50 nA sink at the
+pin and no shunt resistor (12.5 nA a bias line), the redesigned comparator and
+integrator amplifier drawn and extracted, the leak OTA with its bump pair (a
+schematic). The configuration now also reads the comparator at inn = 0.3, 0.6
+and 1.2 V and at vdd - 0.3 V, vg's distance from vref when ph2e opens, the late
+bias bench, the OTA's linear range, and the rows that the bias sets at 45 and
+55 nA at the pin. It ended SIGNOFF FAIL on six rows, listed below, in 1,322 s of
+wall time and 9,696 s of user cpu, with other simulation jobs sharing the
+machine.
+
+| crossing | tau_d (ms) | v0 (mV) | vg error (mV) | undershoot (mV) | idle margin (mV) | startup | late bias spikes | integrator pm (deg) | VL (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_hot_low | 1.407 | 50.26 | 7.47 | 0.00 | 50.51 | 0 | 0 | 81.5 | 210 |
+| ff_hot_low | 1.143 | 49.55 | 1.58 | 0.35 | 50.81 | 0 | 0 | 68.2 | 207 |
+| ff_cold_high | 0.991 | 49.56 | 0.43 | 0.59 | 40.17 | 0 | 0 | 65.3 | 171 |
+| sf_cold_low | 1.094 | 50.06 | 4.20 | 0.08 | 40.17 | 0 | 0 | 74.5 | 170 |
+| sf_hot_high | 1.251 | 49.50 | 0.43 | 0.03 | 50.93 | 0 | 0 | 66.2 | 210 |
+| fs_cold_low | 1.122 | 50.77 | 11.52 | 0.19 | 39.79 | 0 | 0 | 84.0 | 171 |
+| fs_hot_high | 1.290 | 49.50 | 0.60 | 0.01 | 50.65 | 0 | 0 | 69.3 | 209 |
+| ss_cold_passives_low | 1.011 | 50.59 | 9.50 | 0.41 | 39.85 | 0 | 0 | 80.5 | 171 |
+| ff_hot_passives_high | 1.383 | 49.51 | 0.41 | 0.00 | 50.89 | 0 | 0 | 68.2 | 209 |
+
+vg error is vg less vref when ph2e opens after one packet. It passes 2.5 mV at
+ss_hot_low (7.47 mV), sf_cold_low (4.20), fs_cold_low (11.52) and
+ss_cold_passives_low (9.50): the redesigned integrator settles slowly at slow
+nmos and cold, as it does at ss_cold (9.24 mV). V0 reads 49.50 to 50.77 mV
+everywhere, well inside 44 to 56 mV. This miss is on signoff/pending.
+
+| crossing | ph2 (us) | refractory (us) | pulse_gen idle (nA) | extra edges | spikes from 10 ns |
+|---|---|---|---|---|---|
+| ss_hot_low | 11.49 | 48.5 | 0.095 | 0 | 1 |
+| ff_hot_low | 10.00 | 40.2 | 0.119 | 0 | 1 |
+| ff_cold_high | 12.30 | 48.2 | 0.113 | 0 | 1 |
+| sf_cold_low | 10.53 | 43.7 | 0.076 | 0 | 1 |
+| sf_hot_high | 14.02 | 56.5 | 0.206 | 0 | 1 |
+| fs_cold_low | 9.99 | 41.4 | 0.075 | 0 | 1 |
+| fs_hot_high | 13.50 | 54.3 | 0.128 | 0 | 1 |
+| ss_cold_passives_low | 9.32 | 37.9 | 0.076 | 0 | 1 |
+| ff_hot_passives_high | 15.14 | 61.9 | 0.159 | 0 | 1 |
+
+ph2 is under its 10 us minimum at ss_cold_passives_low (9.32 us) and fs_cold_low
+(9.99 us), and ff_hot_low reads 10.00 us. With the pin held at exactly 50 nA the
+width capacitor's current no longer rises with V(ibias) at the fast corners, as
+it did through the old fixture's 100 Mohm, so ph2 now spans 9.32 to 15.14 us,
+1.62 times, against the row's 10 to 16 us (1.6 times). Moving the whole range
+cannot fit it; the pulse generator's ph2 timing needs less spread. This miss is
+on signoff/pending.
+
+| crossing | hysteresis (mV) at 0.3 / 0.6 / 0.9 / 1.2 V / vdd - 0.3 V | delay (us) at 0.3 / 0.6 / 0.9 / 1.2 V / vdd - 0.3 V |
+|---|---|---|
+| ss_hot_low | 15.87 / 16.24 / 15.74 / 15.19 / 14.87 | 13.44 / 8.83 / 9.63 / 8.94 / 8.86 |
+| ff_hot_low | 12.48 / 12.40 / 12.11 / 11.80 / 11.66 | 7.75 / 7.10 / 6.95 / 6.49 / 6.41 |
+| ff_cold_high | 14.34 / 13.76 / 13.39 / 13.03 / 12.35 | 11.16 / 7.40 / 7.35 / 7.06 / 6.88 |
+| sf_cold_low | 14.26 / 13.71 / 13.21 / 12.45 / 10.74 | 11.44 / 9.10 / 9.30 / 8.90 / 9.15 |
+| sf_hot_high | 17.43 / 16.95 / 16.48 / 16.03 / 14.88 | 10.37 / 9.09 / 9.07 / 9.04 / 8.94 |
+| fs_cold_low | 14.78 / 12.58 / 12.22 / 11.84 / 11.68 | 10.21 / 7.38 / 6.58 / 6.68 / 6.42 |
+| fs_hot_high | 9.08 / 7.19 / 7.09 / 6.99 / 6.81 | 9.33 / 8.34 / 8.32 / 7.97 / 6.31 |
+| ss_cold_passives_low | 14.61 / 13.65 / 13.16 / 12.61 / 12.20 | 10.28 / 9.00 / 9.12 / 8.84 / 8.68 |
+| ff_hot_passives_high | 12.63 / 12.58 / 12.32 / 12.07 / 11.62 | 8.01 / 7.36 / 7.31 / 7.58 / 6.80 |
+
+The comparator holds 7 to 17 mV and at most 15 us at every level of every
+crossing but two: at fs_hot_high (fs, 1.98 V, 70 °C) the window falls to
+6.99 mV at 1.2 V and 6.81 mV at vdd - 0.3 V, and at sf_hot_high it reaches
+17.43 mV at 0.3 V. The lvt loads of the nmos stage lose more of their cross
+ratio where they sit few kT/q below vdd, hot and with fast pmos. This miss is on
+signoff/pending. The longest delay is 13.44 us (ss_hot_low, 0.3 V).
+
+The bias pin at 45 and 55 nA (50 nA less and more 10%):
+
+| crossing | bias (nA) | tau_d (ms) | v0 (mV) | idle margin (mV) | hysteresis (mV) | comp delay (us) | ph2 (us) | refractory (us) |
+|---|---|---|---|---|---|---|---|---|
+| ss_hot_low | 45 | 1.548 | 50.10 | 50.62 | 15.71 | 9.99 | 12.79 | 53.9 |
+| ss_hot_low | 55 | 1.290 | 50.67 | 50.42 | 15.77 | 8.42 | 10.43 | 44.0 |
+| ff_hot_low | 45 | 1.260 | 49.35 | 50.94 | 11.96 | 7.24 | 11.14 | 44.7 |
+| ff_hot_low | 55 | 1.049 | 49.81 | 50.72 | 12.24 | 6.44 | 9.07 | 36.5 |
+| ff_cold_high | 45 | 1.091 | 49.46 | 40.22 | 13.35 | 7.90 | 13.68 | 53.6 |
+| ff_cold_high | 55 | 0.908 | 49.65 | 40.13 | 13.43 | 6.74 | 11.17 | 44.0 |
+| sf_cold_low | 45 | 1.205 | 49.81 | 40.19 | 13.17 | 10.72 | 11.72 | 48.6 |
+| sf_cold_low | 55 | 1.002 | 50.41 | 40.16 | 13.24 | 8.87 | 9.56 | 39.7 |
+| sf_hot_high | 45 | 1.376 | 49.42 | 51.05 | 16.46 | 9.66 | 15.61 | 62.8 |
+| sf_hot_high | 55 | 1.147 | 49.58 | 50.83 | 16.51 | 8.29 | 12.73 | 51.2 |
+| fs_cold_low | 45 | 1.237 | 50.76 | 39.83 | 12.17 | 7.69 | 11.12 | 46.0 |
+| fs_cold_low | 55 | 1.028 | 50.93 | 39.77 | 12.27 | 6.53 | 9.07 | 37.6 |
+| fs_hot_high | 45 | 1.424 | 49.47 | 50.81 | 6.79 | 9.24 | 15.02 | 60.3 |
+| fs_hot_high | 55 | 1.181 | 49.54 | 50.53 | 7.35 | 8.01 | 12.25 | 49.3 |
+| ss_cold_passives_low | 45 | 1.114 | 50.25 | 39.88 | 13.13 | 9.93 | 10.37 | 42.2 |
+| ss_cold_passives_low | 55 | 0.926 | 50.93 | 39.83 | 13.20 | 8.37 | 8.46 | 34.5 |
+| ff_hot_passives_high | 45 | 1.522 | 49.46 | 51.03 | 12.17 | 7.96 | 16.87 | 68.8 |
+| ff_hot_passives_high | 55 | 1.266 | 49.53 | 50.79 | 12.45 | 6.73 | 13.75 | 56.3 |
+
+At 45 and 55 nA τd stays within 0.908 to 1.548 ms, V0, the margin and the
+comparator's delay within their limits. The pulse generator's ph2 leaves 10 to
+16 us at 55 nA at ss_cold_passives_low (8.46 us), ff_hot_low and fs_cold_low
+(9.07 us), sf_cold_low (9.56 us), and at 45 nA at ff_hot_passives_high
+(16.87 us); hysteresis at fs_hot_high and 45 nA reads 6.79 mV. These are
+records of the bias's ±10% range, which no row of the specification holds.
