@@ -8,8 +8,10 @@ capacitor moves a charge packet into the integrator, so x jumps by
 V0 = Vref·Cs/C, designed for 50 mV; between spikes a leak OTA pulls x back toward
 u + Vm (Vm designed for 42 mV) with a time constant τd (designed for 1.17 ms). A window counter counts
 spikes in 10 ms windows and flags speech onsets (at least 4 spikes) and offsets
-(at most 1). In the run under Results, the channel draws 0.873 µW at typical
-during a burst (extracted leaves).
+(at most 1). The channel takes 50 nA at its ibias pin, which bias_tree splits into
+12.5 nA lines; every bench sinks exactly 50 nA there, with no shunt resistance. In
+the run under Results, the channel draws @POWER@ µW at typical during a burst
+(extracted leaves).
 
 ## Block diagram
 
@@ -146,7 +148,8 @@ derate (setup slack 397.26 ns, hold slack 0.187 ns).
     make test     # what CI runs: unit tests, the layout, signoff run of both
                   # configurations, the pending list
     make bench BENCH=jump CORNER=ss_cold    # one bench at one corner
-    make crossings   # outside CI: each block's shortest bench at the nine crossings
+    make crossings   # outside CI: each block's shortest bench at the nine crossings,
+                     # the comparator at five input levels, the bias at 45 and 55 nA
     make amplitude   # outside CI: spike count against burst amplitude, model and
                      # transistors at tt, into doc/amplitude.png (about 20 minutes)
     make datasheet   # outside CI: the datasheet's other curves into doc/*.png
