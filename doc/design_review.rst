@@ -310,3 +310,157 @@ charge and the phase sequence. The cases below failed; the others worked.
      - The comment says that the loop that holds busy runs through the
        310 fF ramp, whose charge moves at the ramp's rate.
      - busy_mid_us on every bench that prints it.
+
+Fifth review: what landed, rerun at other conditions
+----------------------------------------------------
+
+Three reviewers read what landed of the built specification (the circuits; the
+benches and their readers; the layout and its extraction), reran the project's
+own decks at other conditions, and reported the faults below with their failing
+cases (findings 17 to 28 of the plan's review; finding 27 concerns the
+sixteen-channel bank and is kept for it). Figures in the last column are from
+the run named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 28 8 22 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17. The bias at the pin is 13 to 23% over 50 nA
+     - Every fixture pulled ibias with 50 nA and 100 Mohm in parallel: an
+       operating point of bias_tree on it read V(ibias) = 0.896 / 0.656 /
+       1.165 V, a pin current of 59.0 / 56.6 / 61.7 nA at tt / ss_cold /
+       ff_hot, where every timing figure, τd and the power were taken.
+     - critical
+     - Every deck biases the pin with the 50 nA sink and its 1 pF alone
+       (parameter ibias_pin); bias_tree's input diode is four units, so each
+       line carries 12.5 nA, near the lines' former 11.3 to 12.3 nA.
+     - Every deck's source line and ``.param ibias_pin=50n``; the bench
+       late_bias and ``make crossings`` at 45 and 55 nA (doc/crossings.md,
+       fourth run). In the CI run of commit 6f80b73 τd reads 1.168 ms and the
+       power 0.749 µW at tt (extracted leaves).
+   * - 18. The comparator is not rail-to-rail at 1.62 V
+     - At ss_cold the extracted comparator read 3.9 mV of hysteresis at
+       inn = 1.2 V, 32.3 mV and a 55 µs rising delay at 1.35 V and no trip
+       at 1.5 V; at tt 6.7 mV at 0.2 V; at ff_hot a 32 µs falling delay at
+       0.2 V.
+     - critical
+     - The nmos pair's loads are long lvt units (0.42 × 8 µm) that hold a
+       and b about 0.5 V below vdd; the pmos pair is plain pfet_01v8; the nmos
+       pair sets the trip points where both work. Redrawn.
+     - The project's rows hysteresis_at_1v2 and comp_delay_at_1v2 (comp
+       with inn = 1.2 V) at every corner: 13.88 / 12.60 / 12.07 mV and 8.08 / 8.81 / 7.26 µs in the CI run
+       of commit 6f80b73 (extracted comparator). ``make crossings`` reads 0.3,
+       0.6, 0.9, 1.2 V and vdd − 0.3 V at every crossing: met everywhere but
+       fs_hot_high (6.99 mV at 1.2 V, 6.81 mV at vdd − 0.3 V) and sf_hot_high
+       (17.43 mV at 0.3 V), listed on signoff/pending.
+   * - 19. The extracted-core rows pending as 'tool:' rows
+     - A kind analog row must hold on extracted netlists; leak_ota and
+       bias_tree are schematics in signoff/encoder_core.toml, so each row
+       reads "met on the schematic".
+     - major
+     - Draw leak_ota, bias_tree and the channel as one macro, extracted flat.
+     - Not yet covered: the three rows stay on signoff/pending with their
+       'tool:' reasons and tools/check_core_rows holds them until the channel
+       is drawn.
+   * - 20. CI does not fit two cores
+     - 256.6 CPU minutes, about 130 minutes on two cores against CI's
+       120-minute cut.
+     - critical
+     - reltol back to 1e-3 (no latch left; V0 at tt moved 0.003 mV); the comp
+       bench's trip points from DC sweeps; V0 against the threshold level in a
+       bench of its own that no row reads; the core's jump and ripple runs
+       only what its rows read; the model's fitted parameters as a short
+       bench that the Cs fault on the model's V0 reruns.
+     - The CI run of commit 6f80b73, whose wall and CPU time README's
+       Timings section gives.
+   * - 21. The integrator's offset is V0's largest mismatch term
+     - Over ten jump samples at tt vg sat 0.4 to 14.3 mV from vref when ph2e
+       opened and V0 read 48.29 to 51.05 mV; the drawn mirror was two
+       w = 0.5 µm fingers where the schematic had w = 1 µm.
+     - major
+     - A plain pfet_01v8 pair of four 8 µm² units a side in common
+       centroid and a mirror of two 8 µm² units a side (offset sigma about
+       1.9 mV on the extracted cell, 40 seeds, against 8.4 mV); a triode
+       nulling resistor keeps the phase margin; drawn device for device as
+       the schematic.
+     - The project's rows v0_within_2pct (V0 49 to 51 mV over the ten jump
+       samples: 49.46 to 50.42 mV in the CI run of commit 6f80b73) and vg_error (vg
+       within 10 mV of vref over the samples: 0.52 to 8.90 mV; a run of the same
+       seeds with the earlier comparator and leak OTA read one sample at
+       11.84 mV); vg_settled (2.5 mV without mismatch) misses at ss_cold
+       (10.39 mV) and is on signoff/pending; integrator_stability at every
+       corner (72.0 / 85.9 / 62.8 deg).
+   * - 22. Trip points read on a 50 mV/ms ramp
+     - With the cross-coupled loads cut, the ramp still read 0.61 mV of
+       hysteresis, all of it delay.
+     - minor
+     - Each trip point is found on a 50 µV/µs ramp and re-crossed over
+       4 mV at 2 µV/µs (at most 0.03 mV late at 15 µs of delay) with the pulse
+       generator's trigger parked low; the delay steps start from those trip
+       points. The model's comparator deck does the same. A DC sweep was tried
+       and jumped between branches.
+     - comp at every corner (hysteresis 14.32 / 13.16 / 12.33 mV in the CI run of commit
+       6f80b73); the fault comparator_no_hysteresis reads 0.097 mV at ss_cold
+       on the patched copy's extraction (signoff sim, 2026-12-23).
+   * - 23. The leak OTA's linear range is not shown
+     - lin_err_pct was printed and held by nothing; VL = Isat/Gm was 153 mV
+       at tt and about 139 mV at 0 °C by its UT/κeff scaling.
+     - major
+     - A bump pair from the tail node to vdd (three lvt units on sx in
+       series with three on su) widens VL by about 1.4 without moving Vm, with
+       a tail of 8 stacked units; the ota bench prints vl_mv and the 10% span
+       and fails a sweep whose ends have not saturated.
+     - The project's row ota_linearity (VL at least 150 mV) at every corner:
+       186.2 / 170.9 / 208.5 mV in the CI run of commit 6f80b73; 170 to 210 mV at the nine
+       crossings; the datasheet's curve of the current against x − u − Vm;
+       tests/test_ota_bench.py on known currents.
+   * - 24. Bias that arrives after the supply
+     - Every bench had the bias from t = 0; with ibias absent x drifts on
+       10 pF, and the channel restarts from there.
+     - major
+     - The bench late_bias: vdd ramped at 0, the 50 nA sink ramped in at
+       2 ms, idle tone, 12 ms.
+     - The project's rows late_bias_quiet (no spike from 5 ms after the
+       bias) and late_bias_margin (30 to 60 mV at 10 ms after it) at every
+       corner: 0 / 0 / 0 spikes and 43.94 / 39.85 / 50.89 mV in the CI run of commit 6f80b73; no
+       spike at any crossing.
+   * - 25. Layout scripts route from the netlist
+     - layout/pulse_gen.py read cells/pulse_gen.spice and assigned tracks
+       with a channel router; comparator.py packed tracks; encoder_core.py
+       searched for via landings.
+     - minor
+     - comparator.py and integrator_amp.py are now placement and a
+       table of named tracks. pulse_gen.py still reads its netlist and routes,
+       and encoder_core.py still searches for via landings.
+     - Not yet covered for pulse_gen.py and encoder_core.py: they are
+       rewritten with the channel's drawing.
+   * - 26. Readers that pass on nothing
+     - tools/check_core_rows read nan as met; benches/logic held failures
+       but never the number of checks; the flags figure read speech only;
+       the comparator fault deleted 24 devices from two files.
+     - minor
+     - check_core_rows fails a value that is not finite; benches/logic
+       reads the benches' checks (1,362) and samples (170,792) and fails
+       under a floor of 1,000 and 100,000; flag_errors counts a window
+       whose speech, onset or offset breaks its sequence; the comparator fault is one slip, the nmos pair's
+       cross units with their gates on their own drains, in the schematic and
+       the layout script.
+     - tests/test_check_core_rows.py (nan and infinities), test_logic_bench.py
+       (a count under its floor, missing or zero), test_figures.py (onset
+       and offset missing, held two windows, late, swapped, a glitch; an
+       edge counted once); the fault comparator_no_hysteresis caught by the row hysteresis in
+       the CI run of commit 6f80b73.
+   * - 28. Hysteresis over-read by the ramp
+     - A trip cannot register before the delay at small overdrive, so each
+       trip read late by at least ramp rate × delay: 0.8 to 1.5 mV of
+       hysteresis over-read at 8 to 15 µs.
+     - medium
+     - As finding 22.
+     - comp at every corner (hysteresis 14.32 / 13.16 / 12.33 mV in the CI run of commit
+       6f80b73); the fault comparator_no_hysteresis reads 0.097 mV at ss_cold
+       on the patched copy's extraction (signoff sim, 2026-12-23).

@@ -15,15 +15,17 @@ array simulated as extracted from their layouts (capacitance only) and the bias 
 and leak OTA as schematics; "extracted core" is the flat extraction of the whole
 drawn core with its wiring; "model" is the event model; "RTL" and "routed" are the
 window counter's Icarus bench and its OpenROAD run. Unless a row says otherwise, the
-figures come from the CI run of commit 2945d99 (.ci/run in a fresh clone,
-2026-12-23 from 05:57 UTC), which ended SIGNOFF PASS for the channel's configuration.
+figures come from the CI run of commit 6f80b73 (.ci/run in a fresh clone,
+2026-12-23 from 17:29 UTC), which ended SIGNOFF OPEN for the channel's configuration
+with one row on the pending list (vg_settled at ss_cold). Every bench sinks exactly
+50 nA at the ibias pin.
 
 ## Function
 
 A spike is a rising edge of the spike pin. The comparator fires when u rises above
 x by its rising trip point; the pulse generator then runs one non-overlapping
-packet sequence (ph1 opens, ph2 moves the packet for about 12.6 µs) and holds off
-for a refractory time of about 52 µs, after which it fires again while u stays
+packet sequence (ph1 opens, ph2 moves the packet for about 12 µs) and holds off
+for a refractory time of about 49 µs (tt), after which it fires again while u stays
 above x. While ph2 moves the packet, the integrator's virtual ground kicks and x
 swings by some −370 and +160 mV for a few microseconds before settling at its new
 level; the refractory time covers it, and x is valid once ph2 closes.
@@ -46,8 +48,8 @@ culspike_channel (cells/culspike_channel.spice):
 |---|---|---|
 | in | input | u, the bandpass output, centred at 0.9 V, through the front end's own impedance (10 kΩ in every bench) |
 | vref | input | packet reference, 0.5 V (1 kΩ source in every bench) |
-| ibias | input | bias current, 50 nA drawn out of the pin |
-| spike | output | rail-to-rail spike, about 12.6 µs wide, into the counter's input (10 fF) |
+| ibias | input | bias current, 50 nA drawn out of the pin by the user's sink; bias_tree splits it into 12.5 nA lines. Every figure here is taken at 50 nA at the pin; 45 and 55 nA are recorded at the crossings |
+| spike | output | rail-to-rail spike, about 12 µs wide, into the counter's input (10 fF) |
 | vdd | supply | 1.62 to 1.98 V |
 | vss | supply | ground |
 
@@ -76,64 +78,87 @@ counted once, in exactly one window, even when it straddles a window edge.
 | supply vdd | 1.62 to 1.98 V, with up to 50 mV pp of 100 kHz square ripple |
 | temperature | 0 to 70 °C |
 | corners signed off | tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, 0 °C, resistors and capacitors high), ff_hot (ff, 1.98 V, 70 °C, resistors and capacitors low); the nine crossings of process, supply, temperature and passives are recorded in Crossings |
-| input u | 0.9 V common mode; 10 mV peak idle tone, 300 mV peak burst at 1 kHz |
+| input u | 0.9 V common mode; 10 mV peak idle tone, 300 mV peak burst at 1 kHz; the comparator holds its window and delay from 0.3 V to vdd - 0.3 V |
 | vref | 0.5 V |
-| ibias | 50 nA |
+| ibias | 50 nA at the pin (45 to 55 nA recorded at the crossings) |
 
 ## Characteristics
 
-The rows are the specification's locked rows and the project's own (pulse
+The rows are the specification's locked rows and the project's own (comparator at
+1.2 V, integrator settling and offset, late bias, OTA linear range, pulse
 generator, slow burst, decay), each at tt, ss_cold and ff_hot unless a limit names
-one corner. Mismatch rows give the range of their samples at tt; offset_sigma is the
-sigma of 30 samples.
+one corner. Mismatch rows give the range of their samples at tt; offset_sigma is
+the sigma of 30 samples. The project's rows at 1.2 V read the comparator with inn
+at 1.2 V, where x sits at the burst's peaks.
 
-| parameter | row | limit | tt | ss_cold | ff_hot | source |
-|---|---|---|---|---|---|---|
-| V0, threshold step of one spike | v0 | 44 to 56 mV | 49.66 | 49.61 | 49.75 | extracted leaves |
-| V0 on the drawn core | v0 | 44 to 56 mV | 49.66 | 49.57 | 49.75 | extracted core |
-| V0 under 50 mV pp supply ripple | v0_ripple | 44 to 56 mV | 48.96 | 49.24 | 49.17 | extracted leaves |
-| V0 under ripple on the drawn core | v0_ripple | 44 to 56 mV | 48.97 | 49.21 | 49.18 | extracted core |
-| V0 with mismatch, tt | v0_mismatch | 44 to 56 mV | 48.29 to 51.05 (10 samples) | | | extracted leaves, mismatch samples |
-| tau_d, 63% decay time after one jump | tau_d | 0.8 to 1.7 ms | 1.208 | 1.323 | 1.128 | extracted leaves |
-| idle margin x - u after 10 ms | idle_margin | 30 to 60 mV | 43.93 | 39.85 | 50.85 | extracted leaves |
-| idle margin with mismatch, tt | idle_margin_mismatch | 30 to 60 mV | 40.92 to 48.58 (10 samples) | | | extracted leaves, mismatch samples |
-| spikes 5 to 10 ms after power-up | startup | 0 | 0 | 0 | 0 | extracted leaves |
-| comparator delay at 10 mV overdrive, worse edge | comp_delay | at most 15 us | 10.83 | 11.59 | 10.00 | extracted comparator |
-| comparator hysteresis | hysteresis | 7 to 17 mV | 11.56 | 10.34 | 13.09 | extracted comparator |
-| comparator offset sigma, 30 samples, tt | offset_sigma | at most 5 mV | 2.53 | | | extracted comparator, mismatch samples |
-| spikes under 50 mV pp ripple, 5 ms idle | ripple_quiet | 0 | 0 | 0 | 0 | extracted leaves |
-| the same on the drawn core | ripple_quiet | 0 | 0 | 0 | 0 | extracted core |
-| spikes under 200 mV pp ripple (stretch) | ripple_quiet_200mv | 0 | 0 | 0 | 0 | extracted leaves |
-| integrator loop phase margin | integrator_stability | at least 60 deg | 71.5 | 72.6 | 70.6 | extracted leaves |
-| spikes in the burst's first full window | onset_every_corner | at least 4 | 16 | 13 | 18 | extracted leaves |
-| most spikes in a window from 60 ms | offset_every_corner | at most 1 | 0 | 0 | 0 | extracted leaves |
-| flag errors of the co-simulated counter | flags | 0 | 0 | 0 | 0 | extracted leaves with the RTL |
-| analog power during the burst (20 to 40 ms) | power | at most 1.5 uW at tt | 0.873 | 0.717 | 1.105 | extracted leaves (the limit holds at tt) |
-| spikes in the first window of a 120 mV burst (stretch) | onset_small_burst | at least 4 | 10 | 10 | 10 | extracted leaves |
-| model against transistors, onset windows | model_agreement | at most 1 spike | 0 | 1 | 1 | model and extracted leaves |
-| V0 used by the model | model_v0 | 44 to 56 mV | 49.66 | 49.61 | 49.75 | model bench, extracted leaves |
-| busy between 20% and 80% of vdd, longest, channel | busy_settles_channel | at most 1 us | 0.040 | 0.035 | 0.037 | extracted leaves |
-| the same through a 100 Hz burst | busy_settles_slow_burst | at most 1 us | 0.040 | 0.035 | 0.031 | extracted leaves |
-| spikes, 20 to 30 ms of a 100 Hz burst | slow_burst_onset | at least 4 | 9 | 9 | 8 | extracted leaves |
-| most spikes in a window from 60 ms, 100 Hz burst | slow_burst_offset | at most 1 | 0 | 0 | 0 | extracted leaves |
-| refractory time | pulse_refractory | 30 to 70 us | 51.6 | 51.7 | 50.8 | extracted pulse_gen |
-| ph2 width | pulse_ph2 | 10 to 16 us | 12.63 | 12.22 | 13.02 | extracted pulse_gen |
-| pulse_gen idle current | pulse_idle_current | at most 20 nA | 0.092 | 0.076 | 0.159 | extracted pulse_gen |
-| undershoot of the decay below its final level | decay_undershoot | at most 1 mV | 0.10 | 0.00 | 0.44 | extracted leaves |
+| row | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| v0 | 44 to 56 mV | 49.67 | 50.71 | 49.35 | extracted leaves |
+| v0_ripple | 44 to 56 mV | 48.71 | 50.23 | 48.74 | extracted leaves |
+| v0_mismatch | 44 to 56 mV, 10 samples | 49.46 to 50.42 |  |  | extracted leaves |
+| v0_within_2pct | 49 to 51 mV, 10 samples | 49.46 to 50.42 |  |  | extracted leaves (project row) |
+| vg_settled | at most 2.5 mV | 1.83 | 10.39 | 0.04 | extracted leaves (project row) |
+| vg_error | at most 10 mV, 10 samples | 0.52 to 8.90 |  |  | extracted leaves (project row) |
+| tau_d | 0.8 to 1.7 ms | 1.168 | 1.226 | 1.138 | extracted leaves |
+| idle_margin | 30 to 60 mV | 43.94 | 39.85 | 50.89 | extracted leaves |
+| idle_margin_mismatch | 30 to 60 mV, 10 samples | 42.44 to 47.94 |  |  | extracted leaves |
+| startup | no spike | 0 | 0 | 0 | extracted leaves |
+| late_bias_quiet | no spike | 0 | 0 | 0 | extracted leaves (project row) |
+| late_bias_margin | 30 to 60 mV | 43.94 | 39.85 | 50.89 | extracted leaves (project row) |
+| comp_delay | at most 15 us | 8.30 | 9.15 | 7.16 | extracted comparator |
+| comp_delay_at_1v2 | at most 15 us | 8.08 | 8.81 | 7.26 | extracted comparator (project row) |
+| hysteresis | 7 to 17 mV | 14.32 | 13.16 | 12.33 | extracted comparator |
+| hysteresis_at_1v2 | 7 to 17 mV | 13.88 | 12.60 | 12.07 | extracted comparator (project row) |
+| offset_sigma | sigma at most 5 mV, 30 samples | 2.36 |  |  | extracted comparator |
+| ota_linearity | at least 150 mV | 186.2 | 170.9 | 208.5 | leak_ota schematic (project row) |
+| ripple_quiet | no spike | 0 | 0 | 0 | extracted leaves |
+| ripple_quiet_200mv | no spike (stretch) | 0 | 0 | 0 | extracted leaves |
+| integrator_stability | at least 60 deg | 72.0 | 85.9 | 62.8 | extracted leaves |
+| onset_typical | at least 4 spikes, tt | 20 |  |  | extracted leaves |
+| offset_typical | at most 1 spike, tt | 0 |  |  | extracted leaves |
+| onset_every_corner | at least 4 spikes | 20 | 18 | 23 | extracted leaves |
+| offset_every_corner | at most 1 spike | 0 | 0 | 0 | extracted leaves |
+| flags | no window | 0 | 0 | 0 | extracted leaves with the co-simulated RTL |
+| power | at most 1.5 uW, tt | 0.749 |  |  | extracted leaves |
+| onset_small_burst | at least 4 spikes (stretch) | 10 | 10 | 10 | extracted leaves |
+| model_agreement | at most 1 spike | 0 | 1 | 1 | event model against extracted leaves |
+| model_v0 | 44 to 56 mV | 49.67 | 50.71 | 49.35 | event model's fit (project row) |
+| busy_settles_channel | at most 1 us | 0.49 | 0.49 | 0.49 | extracted leaves (project row) |
+| busy_settles_jump | at most 1 us | 0.49 | 0.47 | 0.46 | extracted leaves (project row) |
+| busy_settles_ripple | at most 1 us | 0.49 | 0.48 | 0.49 | extracted leaves (project row) |
+| busy_settles_slow_burst | at most 1 us | 0.49 | 0.49 | 0.49 | extracted leaves (project row) |
+| slow_burst_onset | at least 4 spikes | 9 | 9 | 9 | extracted leaves (project row) |
+| slow_burst_offset | at most 1 spike | 0 | 0 | 0 | extracted leaves (project row) |
+| pulse_idle_current | at most 20 nA | 0.092 | 0.076 | 0.159 | extracted pulse_gen (project row) |
+| pulse_power_up | no spike | 0 | 0 | 0 | extracted pulse_gen (project row) |
+| pulse_refractory | 30 to 70 us | 48.7 | 46.7 | 50.2 | extracted pulse_gen (project row) |
+| pulse_ph2 | 10 to 16 us | 11.91 | 11.04 | 12.86 | extracted pulse_gen (project row) |
+| pulse_clean_edges | no extra edge | 0 | 0 | 0 | extracted pulse_gen (project row) |
+| pulse_short_trigger | exactly 1 spike | 1 | 1 | 1 | extracted pulse_gen (project row) |
+| decay_undershoot | at most 1 mV | 0.08 | 0.00 | 0.36 | extracted leaves (project row) |
+| logic_bench | no failure | 0 |  |  | RTL in Icarus |
+| logic_reset | no unknown output | 0 |  |  | RTL in Icarus |
+| flow_setup_slack | at least 0 ns | 397.26 |  |  | routed |
+| flow_hold_slack | at least 0 ns | 0.187 |  |  | routed |
+| flow_routed | no violation | 0 |  |  | routed |
 
+vg_settled misses its 2.5 mV at ss_cold: the integrator amplifier settles slowly
+through its nulling resistor after the packet's slew, and V0 there reads 50.71 mV,
+inside its limits. It stands on signoff/pending.
 
-Other figures of the same run (tt / ss_cold / ff_hot, extracted leaves): V0 at
-u = 0.65 and 1.15 V reads 49.66 and 49.66 / 49.56 and 49.58 / 49.76 and 49.73 mV;
-vg is within 0.4 / 1.8 / 1.7 mV of vref when ph2e opens, and 3.1 / 2.0 / 0.6 mV under
-ripple; x settles within 5 mV of its 10 ms value 4.1 / 6.0 / 2.9 ms after power-up;
-the decay starts 200 / 207 / 197 us later than a single pole of the same 63% time
-(the leak loop's mirror lag); a spike costs 14.3 / 9.6 / 20.6 pC of supply charge;
-the comparator draws 155 / 145 / 166 nA. The pulse generator gives exactly one spike
-for a 10 ns trigger, no spike at power-up with its trigger low, and no busy or ph1e
-edge beyond one each a spike, at every corner. The crossings (slow and cold, fast and
-hot at low supply, passives against transistors) are recorded in Crossings, with
-the weakest case for the integrator at fs_hot_high (fs, 1.98 V, 70 °C), where vg
-is 12.8 mV from vref when ph2e opens and V0 reads 50.63 mV.
+Other figures of the same run (tt / ss_cold / ff_hot, extracted leaves): vg is
+within 0.43 / 13.58 / 2.42 mV of vref under ripple when ph2e opens; the decay starts
+184 / 184 / 190 us later than a single pole of the same 63% time (the leak loop's
+mirror lag); the comparator draws 139 / 90 / 145 nA with its output low. The pulse
+generator gives exactly one spike for a 10 ns trigger, no spike at power-up with
+its trigger low, and no busy or ph1e edge beyond one each a spike, at every corner.
+The crossings, the comparator from 0.3 V to vdd - 0.3 V and the bias at 45 and
+55 nA are recorded in Crossings (doc/crossings.md, fourth run).
+
+The leak OTA's linear range is read as wide-linear-range OTAs are: VL = Isat/Gm,
+the smaller saturated current at x - u = ±0.6 V over the slope at balance, with
+u = 0.9 V; the curve under Curves shows the span within 10% of the small-signal
+line at each corner.
 
 ## Window counter
 
@@ -144,15 +169,17 @@ the middle of a window, at clk = 0.5 and 2 MHz) and by a reset test that counts
 unknown output bits after reset. In the channel bench it runs through ngspice's
 d_cosim (Verilator), with clk at 0.5 MHz from a digital oscillator, win a 100 Hz
 source with 10 ns edges and rst_n released at 8 ms; flag_errors counts the window
-edges where speech differs from a rise at 20 or 30 ms and a fall at 60 or 70 ms.
+edges where speech differs from a rise at 20 or 30 ms and a fall at 60 or 70 ms, or
+where onset or offset is not high for exactly the one window after speech rose or
+fell.
 The flow (flow/run.py) takes it through OpenROAD-flow-scripts on sky130_fd_sc_hd,
 timed at 2 MHz at the slow (ss, 1.60 V, 100 °C) and fast (ff, 1.95 V, −40 °C)
 Liberty corners with a 5% derate.
 
 | figure | value | source |
 |---|---|---|
-| logic bench failures | 0 | RTL |
-| unknown outputs after reset | 0 | RTL |
+| logic bench failures (1,362 checks) | 0 | RTL |
+| unknown outputs after reset (170,792 output samples) | 0 | RTL |
 | flag_errors in the channel bench | 0 at tt, ss_cold and ff_hot | RTL in the extracted-leaves channel |
 | worst setup slack, slow and fast | 397.26 ns | routed |
 | worst hold slack, slow and fast | 0.187 ns | routed |
@@ -193,7 +220,7 @@ and takes every parameter from block runs at that corner:
 | C, tau_p | the model's own decay fitted to that packet's, 30 us after mid-ph2 to 16 ms |
 | i_vg | the margin x - u before the step in the same run |
 | overshoot | highest x during ph2 of that packet, less its settled level |
-| trip points | comparator with bias_tree and pulse_gen as load, inp ramped at 50 mV/ms |
+| trip points | comparator with bias_tree and pulse_gen as load, each trip found on a 50 uV/us ramp and re-crossed over 4 mV at 2 uV/us, as the comp bench |
 | comparator delays | steps from 50 mV short of each trip point to 10 mV past it |
 | fire to ph2, ph2, refractory | pulse_gen with bias_tree, trigger held high |
 | noise | .noise of the comparator at its balanced point (a = b, c = d), input referred, 100 Hz to 100 kHz |
@@ -204,30 +231,29 @@ channel stimulus (the channel bench's sources, 0 to 40 ms, no counter) on the
 transistors, runs the model on the same u(t), and prints onset_error_spikes, the
 largest difference over the windows 20 to 30 and 30 to 40 ms, and v0_mv, the V0 that
 the model uses, with the counts and parameters. It never fits to the channel run.
-From the CI run of commit 2945d99 (extracted leaves; earlier runs of `signoff sim
-signoff/culspike.toml model` on the same day gave the same figures):
+From the CI run of commit 6f80b73 (extracted leaves):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | onset_error_spikes | 0 | 1 | 1 |
-| model, 20-30 / 30-40 ms | 16 / 15 | 14 / 13 | 18 / 19 |
-| transistors, 20-30 / 30-40 ms | 16 / 15 | 13 / 14 | 18 / 18 |
-| v0_mv | 49.66 | 49.61 | 49.75 |
-| C (pF) | 10.26 | 11.55 | 9.03 |
-| tau_p (us) | 354 | 351 | 364 |
-| C/gm (ms), 63% time of the jump (ms) | 1.045, 1.208 | 1.166, 1.323 | 0.953, 1.128 |
-| Vm from the sweep, resting margin (mV) | 43.8, 43.9 | 39.7, 40.1 | 50.6, 50.8 |
-| OTA current at x - u = +0.6 / -0.6 V, u = 0.9 V (nA) | 1.28 / -1.31 | 1.19 / -1.21 | 1.37 / -1.43 |
-| trip points (mV) | +5.7, -5.9 | +5.2, -5.3 | +6.5, -6.8 |
-| comparator delay, rise / fall (us) | 10.3 / 11.0 | 11.1 / 11.7 | 9.0 / 10.1 |
-| trigger to ph2, ph2, refractory (us) | 0.58, 12.6, 51.6 | 0.70, 12.2, 51.7 | 0.51, 13.0, 50.8 |
-| overshoot (mV) | 109 | 107 | 101 |
-| noise (uV rms) | 75 | 71 | 82 |
+| model, 20-30 / 30-40 ms | 20 / 20 | 19 / 20 | 24 / 24 |
+| transistors, 20-30 / 30-40 ms | 20 / 20 | 18 / 19 | 23 / 23 |
+| v0_mv | 49.67 | 50.71 | 49.35 |
+| C (pF) | 10.35 | 11.68 | 9.10 |
+| tau_p (us) | 341 | 327 | 363 |
+| C/gm (ms), 63% time of the jump (ms) | 1.039, 1.168 | 1.111, 1.226 | 0.991, 1.138 |
+| Vm from the sweep, resting margin (mV) | 43.8, 43.9 | 39.7, 39.8 | 50.7, 50.9 |
+| OTA current at x - u = +0.6 / -0.6 V, u = 0.9 V (nA) | 1.85 / -1.88 | 1.80 / -1.81 | 1.92 / -1.97 |
+| trip points (mV) | +7.2, -7.2 | +6.6, -6.6 | +6.2, -6.2 |
+| comparator delay, rise / fall (us) | 6.6 / 8.0 | 7.6 / 9.0 | 5.2 / 7.3 |
+| trigger to ph2, ph2, refractory (us) | 0.54, 11.9, 48.6 | 0.62, 11.0, 46.7 | 0.50, 12.8, 50.1 |
+| overshoot (mV) | 119 | 106 | 125 |
+| noise (uV rms) | 83 | 89 | 92 |
 
-The fitted tau_p is near 350 us, although lag_us reads about 200 us: with tau_p
+The fitted tau_p is near 350 us, although lag_us reads about 190 us: with tau_p
 near tau_d/3 the loop is close to critically damped, and lag_us is not tau_p there.
-Over 20 to 40 ms the model gives 31 / 27 / 37 spikes and the transistors 31 / 27 / 36,
-and both settle into the same firing pattern (11 spikes in 7 ms at tt, 11 in 6 ms at
+In the CI run of commit 2945d99, before the review repairs, over 20 to 40 ms the model gave 31 / 27 / 37 spikes and the transistors 31 / 27 / 36,
+and both settled into the same firing pattern (11 spikes in 7 ms at tt, 11 in 6 ms at
 ff_hot); where a window differs by one, the pattern is shifted by a cycle, set by a
 marginal firing near a peak of u. Two differences remain in the model: its comparator
 delay is the one at 10 mV overdrive whatever the overdrive (a probe at tt read 19.8
@@ -236,17 +262,17 @@ in the burst x sits near 1.2 V at the peaks. At ss_cold the transistors fired on
 (19.26 ms) where u - x had risen only to about 1.5 mV, under the bench's 5.2 mV
 rising trip point, and the model did not.
 
-In that run the model bench's ngspice runs took 454 / 467 / 508 s of CPU time at
-tt / ss_cold / ff_hot (the bench's own ngspice_cpu_s): the channel run 305 / 308 /
-359 s, the packet 77 / 80 / 75 s, the comparator 55 / 59 / 58 s, the OTA sweep 9 to
-15 s, the pulse generator 6 s and the noise run 0.5 s.
+In that run the model bench's ngspice runs took 398 / 401 / 394 s of CPU time at
+tt / ss_cold / ff_hot (the bench's own ngspice_cpu_s).
 
 `make amplitude` maps the spike count of the burst's first full window (20 to 30 ms)
 against the burst's peak A, from a fresh model bench at tt: the model from 20 to
 640 mV in 10 mV steps, beside floor(A/V0), and the transistors (the channel stimulus
 with that burst, 0 to 40 ms) at 80, 160 and 320 mV. model/amplitude.py draws
 doc/amplitude.png and writes the table below into build/amplitude/amplitude.md. The
-table is from the simulations of `make amplitude` on 2026-12-23 (extracted leaves,
+table is from the design before the review repairs (commit 2945d99, a pin that
+carried 57 to 62 nA, the earlier comparator, integrator and leak OTA; not run again
+since): the simulations of `make amplitude` on 2026-12-23 (extracted leaves,
 about 20 minutes), read by a second run of model/amplitude.py after a fix to a path
 in it.
 
@@ -271,8 +297,10 @@ extrapolation that no transistor run checks.
 ## Curves
 
 Each plot is drawn by tools/datasheet_plots from the runs of `make datasheet`
-(channel and comp at tt, jump at every corner, extracted leaves) on 2026-12-23;
-doc/amplitude.png is drawn by model/amplitude.py from `make amplitude`, and
+(channel and comp at tt, jump_levels and ota at every corner, extracted leaves,
+leak_ota and bias_tree as schematics) on commit 6f80b73, 2026-12-23;
+doc/amplitude.png is drawn by model/amplitude.py from `make amplitude` on the
+design before the review repairs (commit 2945d99) and was not drawn again, and
 doc/encoder_core_layout.png by layout/plot_core.py.
 
 x and u through the channel bench's 300 mV burst, with the ph2 transients at each
@@ -289,8 +317,14 @@ loop's second pole (the mirror lag τp):
 
 ![decay after one jump](decay.png)
 
-The comparator's transfer on the comp bench's ramp (inp through 0.85 to 0.95 V and
-back, inn = 0.9 V):
+The leak OTA's current into vg against x - u - Vm at u = 0.9 V, beside its
+small-signal line (dashed), with VL and the span within 10% of the line at each
+corner:
+
+![leak OTA linear range](ota_linearity.png)
+
+The comparator's transfer as the comp bench reads its trip points: each re-crossed
+over 4 mV at 2 uV/us, inn = 0.9 V (tt):
 
 ![comparator transfer](comp_transfer.png)
 
@@ -299,6 +333,6 @@ floor(A/V0) and the transistors at 80, 160 and 320 mV (tt):
 
 ![spike count against amplitude](amplitude.png)
 
-The drawn core (encoder_core, 158.91 × 122.10 µm):
+The drawn core (encoder_core, 203.19 × 122.10 µm):
 
 ![encoder_core layout](encoder_core_layout.png)
