@@ -10,7 +10,7 @@ u + Vm (Vm designed for 42 mV) with a time constant τd (designed for 1.17 ms). 
 spikes in 10 ms windows and flags speech onsets (at least 4 spikes) and offsets
 (at most 1). The channel takes 50 nA at its ibias pin, which bias_tree splits into
 12.5 nA lines; every bench sinks exactly 50 nA there, with no shunt resistance. In
-the run under Results, the channel draws @POWER@ µW at typical during a burst
+the run under Results, the channel draws 0.749 µW at typical during a burst
 (extracted leaves).
 
 ## Block diagram
@@ -73,60 +73,85 @@ ripple_quiet rows on it at every corner.
 
 ## Results
 
-Every locked row of the specification, from the CI run of commit 2945d99 (.ci/run in
-a fresh clone, 2026-12-23 from 05:57 UTC), which ended SIGNOFF PASS for
-signoff/culspike.toml. There the five drawn leaves (comparator, pulse_gen,
-packet_switches, integrator_amp, cap_array) are simulated as extracted from their
-layouts (capacitance only) and bias_tree, leak_ota and the wiring of the levels above
-are schematics; signoff's table says "met on the schematic" for every analog row,
-since each bench holds at least one schematic block, and its notes name bias_tree
-and leak_ota as the only blocks without extraction. "extracted leaves" below means
-that run; "extracted core" means the flat extraction of the whole encoder_core with
-its wiring in `signoff run signoff/encoder_core.toml` of the same CI run. Mismatch
-rows give the range of their samples at tt. The datasheet (doc/datasheet.md) gives
-the project's own rows and the other figures of the run.
+Every row of signoff/culspike.toml, the specification's locked rows and the
+project's own, from the CI run of commit 6f80b73 (.ci/run in a fresh clone with an
+empty HOME, 2026-12-23 from 17:29 UTC), which ended SIGNOFF OPEN for
+signoff/culspike.toml with one row on signoff/pending (vg_settled at ss_cold).
+There the five drawn leaves (comparator, pulse_gen, packet_switches,
+integrator_amp, cap_array) are simulated as extracted from their layouts
+(capacitance only) and bias_tree, leak_ota and the wiring of the levels above are
+schematics; signoff's table says "met on the schematic" for every analog row, since
+each bench holds at least one schematic block. "extracted leaves" below means that
+run. Mismatch rows give the range of their samples at tt, and the rows at 1.2 V
+read the comparator with inn at 1.2 V.
 
-| row | limit | tt | ss_cold | ff_hot | source, status |
+| row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| v0 | 44 to 56 mV | 49.66 | 49.61 | 49.75 | extracted leaves, met |
-| v0 on the core | 44 to 56 mV | 49.66 | 49.57 | 49.75 | extracted core, met (pending: tool) |
-| v0_ripple | 44 to 56 mV | 48.96 | 49.24 | 49.17 | extracted leaves, met |
-| v0_ripple on the core | 44 to 56 mV | 48.97 | 49.21 | 49.18 | extracted core, met (pending: tool) |
-| v0_mismatch | 44 to 56 mV, 10 samples | 48.29 to 51.05 | | | extracted leaves, met |
-| tau_d | 0.8 to 1.7 ms | 1.208 | 1.323 | 1.128 | extracted leaves, met |
-| idle_margin | 30 to 60 mV | 43.93 | 39.85 | 50.85 | extracted leaves, met |
-| idle_margin_mismatch | 30 to 60 mV, 10 samples | 40.92 to 48.58 | | | extracted leaves, met |
-| startup | no spike | 0 | 0 | 0 | extracted leaves, met |
-| comp_delay | at most 15 us | 10.83 | 11.59 | 10.00 | extracted comparator, met |
-| hysteresis | 7 to 17 mV | 11.56 | 10.34 | 13.09 | extracted comparator, met |
-| offset_sigma | sigma at most 5 mV, 30 samples | 2.53 | | | extracted comparator, met |
-| ripple_quiet | no spike | 0 | 0 | 0 | extracted leaves, met |
-| ripple_quiet on the core | no spike | 0 | 0 | 0 | extracted core, met (pending: tool) |
-| ripple_quiet_200mv (stretch) | no spike | 0 | 0 | 0 | extracted leaves, met |
-| integrator_stability | at least 60 deg | 71.5 | 72.6 | 70.6 | extracted leaves, met |
-| onset_typical | at least 4 spikes, tt | 16 | | | extracted leaves, met |
-| offset_typical | at most 1 spike, tt | 0 | | | extracted leaves, met |
-| onset_every_corner | at least 4 spikes | 16 | 13 | 18 | extracted leaves, met |
-| offset_every_corner | at most 1 spike | 0 | 0 | 0 | extracted leaves, met |
-| flags | no window | 0 | 0 | 0 | extracted leaves with the co-simulated RTL, met |
-| power | at most 1.5 uW, tt | 0.873 | | | extracted leaves, met |
-| onset_small_burst (stretch) | at least 4 spikes | 10 | 10 | 10 | extracted leaves, met |
-| model_agreement | at most 1 spike | 0 | 1 | 1 | event model against extracted leaves, met |
-| logic_bench | no failure | 0 | | | RTL in Icarus, met |
-| logic_reset | no unknown output | 0 | | | RTL in Icarus, met |
-| flow_setup_slack | at least 0 ns | 397.26 | | | routed, slow and fast Liberty corners, met |
-| flow_hold_slack | at least 0 ns | 0.187 | | | routed, slow and fast Liberty corners, met |
-| flow_routed | no violation | 0 | | | routed, met |
+| v0 | 44 to 56 mV | 49.67 | 50.71 | 49.35 | extracted leaves |
+| v0_ripple | 44 to 56 mV | 48.71 | 50.23 | 48.74 | extracted leaves |
+| v0_mismatch | 44 to 56 mV, 10 samples | 49.46 to 50.42 |  |  | extracted leaves |
+| v0_within_2pct | 49 to 51 mV, 10 samples | 49.46 to 50.42 |  |  | extracted leaves (project row) |
+| vg_settled | at most 2.5 mV | 1.83 | 10.39 | 0.04 | extracted leaves (project row) |
+| vg_error | at most 10 mV, 10 samples | 0.52 to 8.90 |  |  | extracted leaves (project row) |
+| tau_d | 0.8 to 1.7 ms | 1.168 | 1.226 | 1.138 | extracted leaves |
+| idle_margin | 30 to 60 mV | 43.94 | 39.85 | 50.89 | extracted leaves |
+| idle_margin_mismatch | 30 to 60 mV, 10 samples | 42.44 to 47.94 |  |  | extracted leaves |
+| startup | no spike | 0 | 0 | 0 | extracted leaves |
+| late_bias_quiet | no spike | 0 | 0 | 0 | extracted leaves (project row) |
+| late_bias_margin | 30 to 60 mV | 43.94 | 39.85 | 50.89 | extracted leaves (project row) |
+| comp_delay | at most 15 us | 8.30 | 9.15 | 7.16 | extracted comparator |
+| comp_delay_at_1v2 | at most 15 us | 8.08 | 8.81 | 7.26 | extracted comparator (project row) |
+| hysteresis | 7 to 17 mV | 14.32 | 13.16 | 12.33 | extracted comparator |
+| hysteresis_at_1v2 | 7 to 17 mV | 13.88 | 12.60 | 12.07 | extracted comparator (project row) |
+| offset_sigma | sigma at most 5 mV, 30 samples | 2.36 |  |  | extracted comparator |
+| ota_linearity | at least 150 mV | 186.2 | 170.9 | 208.5 | leak_ota schematic (project row) |
+| ripple_quiet | no spike | 0 | 0 | 0 | extracted leaves |
+| ripple_quiet_200mv | no spike (stretch) | 0 | 0 | 0 | extracted leaves |
+| integrator_stability | at least 60 deg | 72.0 | 85.9 | 62.8 | extracted leaves |
+| onset_typical | at least 4 spikes, tt | 20 |  |  | extracted leaves |
+| offset_typical | at most 1 spike, tt | 0 |  |  | extracted leaves |
+| onset_every_corner | at least 4 spikes | 20 | 18 | 23 | extracted leaves |
+| offset_every_corner | at most 1 spike | 0 | 0 | 0 | extracted leaves |
+| flags | no window | 0 | 0 | 0 | extracted leaves with the co-simulated RTL |
+| power | at most 1.5 uW, tt | 0.749 |  |  | extracted leaves |
+| onset_small_burst | at least 4 spikes (stretch) | 10 | 10 | 10 | extracted leaves |
+| model_agreement | at most 1 spike | 0 | 1 | 1 | event model against extracted leaves |
+| model_v0 | 44 to 56 mV | 49.67 | 50.71 | 49.35 | event model's fit (project row) |
+| busy_settles_channel | at most 1 us | 0.49 | 0.49 | 0.49 | extracted leaves (project row) |
+| busy_settles_jump | at most 1 us | 0.49 | 0.47 | 0.46 | extracted leaves (project row) |
+| busy_settles_ripple | at most 1 us | 0.49 | 0.48 | 0.49 | extracted leaves (project row) |
+| busy_settles_slow_burst | at most 1 us | 0.49 | 0.49 | 0.49 | extracted leaves (project row) |
+| slow_burst_onset | at least 4 spikes | 9 | 9 | 9 | extracted leaves (project row) |
+| slow_burst_offset | at most 1 spike | 0 | 0 | 0 | extracted leaves (project row) |
+| pulse_idle_current | at most 20 nA | 0.092 | 0.076 | 0.159 | extracted pulse_gen (project row) |
+| pulse_power_up | no spike | 0 | 0 | 0 | extracted pulse_gen (project row) |
+| pulse_refractory | 30 to 70 us | 48.7 | 46.7 | 50.2 | extracted pulse_gen (project row) |
+| pulse_ph2 | 10 to 16 us | 11.91 | 11.04 | 12.86 | extracted pulse_gen (project row) |
+| pulse_clean_edges | no extra edge | 0 | 0 | 0 | extracted pulse_gen (project row) |
+| pulse_short_trigger | exactly 1 spike | 1 | 1 | 1 | extracted pulse_gen (project row) |
+| decay_undershoot | at most 1 mV | 0.08 | 0.00 | 0.36 | extracted leaves (project row) |
+| logic_bench | no failure | 0 |  |  | RTL in Icarus |
+| logic_reset | no unknown output | 0 |  |  | RTL in Icarus |
+| flow_setup_slack | at least 0 ns | 397.26 |  |  | routed |
+| flow_hold_slack | at least 0 ns | 0.187 |  |  | routed |
+| flow_routed | no violation | 0 |  |  | routed |
 
-The four planted faults (the comparator's cross-coupled loads cut, the array's Cs of
-three units aimed at v0 and at the model's V0, and the onset compare written >) are
-caught in the same run, and the layout fault (one Cs unit wired to C) fails LVS of
-encoder_core. signoff/pending holds only the extracted-core rows that signoff refuses
-while bias_tree and leak_ota have no layout (tools/check_core_rows holds them to their
-limits instead). Every part of the specification is built. Known weaknesses and
-every design failure met so far are in doc/failures.md; the design reviews and what
-covers each finding are in doc/design_review.rst; the crossings are in
-doc/crossings.md.
+vg_settled misses at ss_cold and stays on signoff/pending (doc/failures.md). The
+extracted core (`signoff run signoff/encoder_core.toml`, the flat extraction of the
+whole encoder_core with its wiring) read v0 49.61 / 50.81 / 49.44 mV, v0_ripple 48.73 / 50.08 / 48.76 mV and
+0 / 0 / 0 spikes under ripple at tt / ss_cold / ff_hot in the same run; those three
+rows stand on signoff/pending until leak_ota and bias_tree are drawn, and
+tools/check_core_rows holds them to their limits meanwhile.
+
+The four planted faults (the nmos pair's cross-coupled load units with their gates
+on their own drains, the array's Cs of three units aimed at v0 and at the model's
+V0, and the onset compare written >) are caught in the same run, and the layout
+fault (one Cs unit wired to C) fails LVS of encoder_core. The crossings
+(doc/crossings.md, fourth run) leave the comparator's window at fs_hot_high and
+sf_hot_high and the pulse generator's ph2 at two slow-nmos crossings outside their
+rows; both are on signoff/pending. Known weaknesses and every design failure met so
+far are in doc/failures.md; the design reviews and what covers each finding are in
+doc/design_review.rst.
 
 ## Window counter
 
@@ -176,40 +201,29 @@ burst amplitude, are in the datasheet (doc/datasheet.md, section Event model).
 
 ## Timings
 
-- The CI run of commit 2945d99 (.ci/run in a fresh clone with an empty HOME,
-  2026-12-23 from 05:57 UTC, nothing else running) took 43 min 48 s wall and
-  256 min 34 s CPU (255 min 15 s user, 1 min 19 s system) on the 8 cores of this
-  machine, measured with /usr/bin/time and the shell's times. `signoff run
-  signoff/culspike.toml` spent 1550 s on its rows and 749 s on its four faults, and
-  `signoff run signoff/encoder_core.toml` 295 s on its rows. By the run folders'
-  times the comparator's 33 runs (30 mismatch samples, each firing the pulse
-  generator that it drives every 52 us while its output is high, and three corners)
-  took about 66 CPU minutes, the 13 jump runs 27, the model bench 24, the channel
-  bench 20, slow_burst 14, ripple 14, idle 11, small_burst 8, and encoder_core's
-  jump and ripple runs 29. On a machine of 2 cores the same CPU time would take
-  about 130 minutes, past the 120-minute cut of a CI run, and CI misses its aim of
-  30 minutes on 8 cores by about 14 minutes.
-  A comparator run spends about 570 time points on each firing of the pulse
-  generator at reltol 1e-4; at reltol 1e-3 the tt comp run took 63 s against 113 s
-  of analysis time, with hysteresis 11.48 against 11.56 mV (2026-12-23). Relaxing
-  reltol now that the pulse generator has no latch, with every corner and crossing
-  rerun, and leaving the u = 0.65 and 1.15 V packets out of encoder_core's jump
-  runs (about 7 CPU minutes), are the open ways back under the cut.
-- CI ran again on commit bffc7c5 (the model's table lookup folded into one helper,
-  docs; 2026-12-23 from 06:49 UTC, nothing else running): exit 0, SIGNOFF PASS for
-  signoff/culspike.toml with the same row values, 44 min 24 s wall and 262 min 36 s
-  CPU (261 min 10 s user, 1 min 26 s system), about 131 minutes on 2 cores.
-- A mismatch sample of jump runs only the quiet packet (68 to 79 s against 257 s
-  for the four runs of a corner), and one of comp only the ramp (111 to 118 s
-  against 137 s), since only v0 and the offset have sample rows; by those runs' times (measured
-  side by side on a shared machine) that is about 40 CPU minutes less a CI run.
-- With the window counter co-simulated (d_cosim, Verilator, clk from a d_osc on the
-  digital side), the tt channel run took 357 s of CPU time and 77,294 time points,
-  against 354 s and 75,824 points for the deck without the counter, run beside it
-  on the same shared machine on 2026-12-23 (an earlier pair under more load: 453 and
-  428 s). Left at ngspice's default for circuits with XSPICE devices, which lowers
-  trtol from 7 to 1 for the whole circuit, the same run took 634 s and 128,583
-  points; the deck sets xtrtol=7. ss_cold took 363 s and ff_hot 449 s.
-- The CI run of commit 935df0e (2026-12-23 from 03:43 UTC), before the window
-  counter and the model, took 50 min 23 s wall and 276 min 47 s CPU while other
-  simulation work shared the cores (a load of about 12).
+- The CI run of commit 6f80b73 (.ci/run in a fresh clone with an empty HOME,
+  2026-12-23 from 17:29 UTC) took 29 min 26 s wall and 154.0 CPU minutes
+  (9,186 s user, 53 s system, measured with /usr/bin/time around .ci/run) on
+  the 8 cores of this machine, with one other simulation job of about two cores
+  still running beside it. On a machine of 2 cores the same CPU time would take
+  about 77 minutes, inside the 120-minute cut of a CI run, but 154.0 CPU minutes
+  misses the plan's limit of 150 (aim 110) by 4 minutes: the CPU budget is not met
+  yet. The 8-core wall time of 29 min 26 s meets the 30-minute aim, barely.
+  `signoff run signoff/culspike.toml` spent 1,250 s on its rows and 271 s on
+  its four faults, and `signoff run signoff/encoder_core.toml` about 240 s. By the run
+  folders' file times (each a single-threaded ngspice or command run), the rows'
+  runs took, in CPU minutes: jump 13 runs 28.7, channel 3 runs 25.4, model 3 runs 24.7, ripple 3 runs 17.2, slow_burst 15.6, idle 13 runs 13.0, small_burst 8.9, model_fit 6.8, comp 36 runs 5.4, pulse 4.9, ota 3.5, late_bias 2.8, flow 2.1, intloop 0.4 and logic 0.3 (wall time of each run with the cores shared, so these overstate CPU).
+- The earlier CI run of commit 2945d99 took 43 min 48 s wall and 256 min 34 s CPU.
+  The changes since: reltol back to the default 1e-3 (the pulse generator has no
+  latch left; jump at tt read V0 49.697 against 49.700 mV at 1e-4, in 206 against
+  279 s); the comparator's trip points read with the pulse generator's trigger
+  parked (a full comp run 15 s of CPU, a mismatch sample 5 s, against about 120 s);
+  V0 against the threshold level moved to the bench jump_levels, which no row reads
+  and `make datasheet` runs; the core configuration's jump and ripple run only the
+  packets and the 50 mV ripple that its rows read; the model's fitted parameters
+  as the short bench model_fit, which the Cs fault on the model's V0 reruns in
+  place of the whole model bench (108 against 313 s of ngspice at tt). New rows
+  added runs: the comparator at 1.2 V, the late bias bench and the OTA sweep at
+  every corner.
+- `make crossings` on commit f2ed553 took 1,322 s wall and 9,696 s user CPU with
+  other simulation jobs sharing the machine (doc/crossings.md, fourth run).
