@@ -210,7 +210,7 @@ burst amplitude, are in the datasheet (doc/datasheet.md, section Event model).
   misses the plan's limit of 150 (aim 110) by 4 minutes: the CPU budget is not met
   yet. The 8-core wall time of 29 min 26 s meets the 30-minute aim, barely.
   `signoff run signoff/culspike.toml` spent 1,250 s on its rows and 271 s on
-  its four faults, and `signoff run signoff/encoder_core.toml` about 240 s. By the run
+  its four faults, and `signoff run signoff/encoder_core.toml` 200 s on its rows. By the run
   folders' file times (each a single-threaded ngspice or command run), the rows'
   runs took, in CPU minutes: jump 13 runs 28.7, channel 3 runs 25.4, model 3 runs 24.7, ripple 3 runs 17.2, slow_burst 15.6, idle 13 runs 13.0, small_burst 8.9, model_fit 6.8, comp 36 runs 5.4, pulse 4.9, ota 3.5, late_bias 2.8, flow 2.1, intloop 0.4 and logic 0.3 (wall time of each run with the cores shared, so these overstate CPU).
 - The earlier CI run of commit 2945d99 took 43 min 48 s wall and 256 min 34 s CPU.
