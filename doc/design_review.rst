@@ -464,3 +464,10 @@ the run named there.
      - comp at every corner (hysteresis 14.32 / 13.16 / 12.33 mV in the CI run of commit
        6f80b73); the fault comparator_no_hysteresis reads 0.097 mV at ss_cold
        on the patched copy's extraction (signoff sim, 2026-12-23).
+   * - Later: power-up spikes reach the counter
+     - With rst_n released 5 µs after the supply, nine power-up spikes raise
+       speech and onset.
+     - minor
+     - Datasheet: rst_n held until 5 ms after vdd and ibias; the start-up
+       rows' windows.
+     - Rows startup, late_bias_quiet.

@@ -96,8 +96,8 @@ read the comparator with inn at 1.2 V.
 | tau_d | 0.8 to 1.7 ms | 1.168 | 1.226 | 1.138 | extracted leaves |
 | idle_margin | 30 to 60 mV | 43.94 | 39.85 | 50.89 | extracted leaves |
 | idle_margin_mismatch | 30 to 60 mV, 10 samples | 42.44 to 47.94 |  |  | extracted leaves |
-| startup | no spike | 0 | 0 | 0 | extracted leaves |
-| late_bias_quiet | no spike | 0 | 0 | 0 | extracted leaves (project row) |
+| startup | no spike from 5 to 10 ms after a 10 us supply ramp | 0 | 0 | 0 | extracted leaves |
+| late_bias_quiet | no spike from 5 ms after the bias arrives | 0 | 0 | 0 | extracted leaves (project row) |
 | late_bias_margin | 30 to 60 mV | 43.94 | 39.85 | 50.89 | extracted leaves (project row) |
 | comp_delay | at most 15 us | 8.30 | 9.15 | 7.16 | extracted comparator |
 | comp_delay_at_1v2 | at most 15 us | 8.08 | 8.81 | 7.26 | extracted comparator (project row) |

@@ -35,6 +35,14 @@ ripple give no spike. A burst of a few V0 draws spikes until x rides the burst's
 peaks; in a long burst the count per window is set by the leak OTA's saturated
 current rather than by A/V0 (section Event model, the amplitude table).
 
+At power-up, and when the bias arrives after the supply, x starts below u (C starts
+empty, and x stays low until the bias arrives), so the channel fires once a
+refractory time until the packets lift x past u: in the idle bench nine spikes at
+tt, ss_cold and ff_hot, the last at most 0.39 ms after the supply ramp starts, with
+x within 5 mV of its rest by 3.93 / 4.07 / 2.85 ms (settle_ms, tt / ss_cold /
+ff_hot). These spikes reach the spike pin: hold the window counter in reset
+through them (window_counter, rst_n).
+
 The window counter closes a window at each rising edge of win. If speech is low and
 the window's count is at least N_on, speech and onset rise; if speech is high and
 the count is at most N_off, speech falls and offset rises. onset and offset are each
@@ -58,7 +66,7 @@ window_counter (rtl/window_counter.sv):
 | port | width | direction | function |
 |---|---|---|---|
 | clk | 1 | input | 0.5 to 2 MHz |
-| rst_n | 1 | input | reset, asserted asynchronously, released on clk |
+| rst_n | 1 | input | reset, asserted asynchronously, released on clk; hold low until 5 ms after vdd and ibias are both at their values (below) |
 | win | 1 | input | window clock; its rising edge closes a window (100 Hz) |
 | spike | 1 | input | the channel's spike, asynchronous, at least 10 µs wide |
 | n_on | 4 | input | onset count N_on (4) |
@@ -70,6 +78,29 @@ window_counter (rtl/window_counter.sv):
 
 spike and win pass two-flop synchronisers and rising-edge detectors, so a spike is
 counted once, in exactly one window, even when it straddles a window edge.
+
+Hold rst_n low from power-up until 5 ms after both vdd and ibias are at their
+values. Until then the channel fires its power-up spikes and x settles: with the
+bias from the start, as Function gives; with the bias 2 ms after the supply
+(late_bias bench), one spike fires as vdd rises, eight more follow within 0.39 ms of
+the bias, and x is within 5 mV of its rest 3.87 / 4.74 / 2.86 ms after the bias
+arrives (tt / ss_cold / ff_hot). The rows
+startup and late_bias_quiet find no spike from 5 to 10 ms after the supply or the
+bias (the runs' ends) at any corner. A release before that fails: with rst_n
+released 5 µs after the supply and win's first rising edge at 10 ms, the first
+window counts the power-up spikes (nine in the idle bench, at least N_on = 4), and
+speech and onset rise with no input, a false onset at every power-up. No bench of
+the project releases rst_n that early (the channel bench releases it at 8 ms); the
+failing count follows from the idle bench's spikes and the counter's rule.
+
+The power-up figures here and in Function are from `signoff sim
+signoff/culspike.toml idle late_bias --corner tt,ss_cold,ff_hot --samples 0` on
+commit bace393 (2026-12-24, extracted leaves), whose rows repeat the CI run's
+figures above. The spike times were read from the runs' idle.dat and late_bias.dat
+as the rising crossings of spike through vdd/2 (benches/post/measure.py,
+crossings), and the late bias's settling with the idle bench's settle measure
+(settle_time, a 5 mV band about x at the run's end) over the run from the bias on.
+Both benches ramp vdd and the bias sink in 10 µs; slower ramps are not run.
 
 ## Operating conditions
 
@@ -102,8 +133,8 @@ at 1.2 V, where x sits at the burst's peaks.
 | tau_d | 0.8 to 1.7 ms | 1.168 | 1.226 | 1.138 | extracted leaves |
 | idle_margin | 30 to 60 mV | 43.94 | 39.85 | 50.89 | extracted leaves |
 | idle_margin_mismatch | 30 to 60 mV, 10 samples | 42.44 to 47.94 |  |  | extracted leaves |
-| startup | no spike | 0 | 0 | 0 | extracted leaves |
-| late_bias_quiet | no spike | 0 | 0 | 0 | extracted leaves (project row) |
+| startup | no spike from 5 to 10 ms after a 10 us supply ramp | 0 | 0 | 0 | extracted leaves |
+| late_bias_quiet | no spike from 5 ms after the bias arrives | 0 | 0 | 0 | extracted leaves (project row) |
 | late_bias_margin | 30 to 60 mV | 43.94 | 39.85 | 50.89 | extracted leaves (project row) |
 | comp_delay | at most 15 us | 8.30 | 9.15 | 7.16 | extracted comparator |
 | comp_delay_at_1v2 | at most 15 us | 8.08 | 8.81 | 7.26 | extracted comparator (project row) |
