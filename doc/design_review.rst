@@ -465,9 +465,9 @@ the run named there.
        6f80b73); the fault comparator_no_hysteresis reads 0.097 mV at ss_cold
        on the patched copy's extraction (signoff sim, 2026-12-23).
    * - Later: power-up spikes reach the counter
-     - With rst_n released 5 µs after the supply, nine power-up spikes raise
+     - rst_n released 5 µs after the supply: nine power-up spikes raise
        speech and onset.
      - minor
-     - Datasheet: rst_n held until 5 ms after vdd and ibias; the start-up
-       rows' windows.
-     - Rows startup, late_bias_quiet.
+     - Datasheet: rst_n low 5 ms past vdd and ibias; start-up rows'
+       windows.
+     - Rows startup, late_bias_quiet, CI run of cc99fd0.

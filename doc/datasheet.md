@@ -84,9 +84,9 @@ values. Until then the channel fires its power-up spikes and x settles: with the
 bias from the start, as Function gives; with the bias 2 ms after the supply
 (late_bias bench), one spike fires as vdd rises, eight more follow within 0.39 ms of
 the bias, and x is within 5 mV of its rest 3.87 / 4.74 / 2.86 ms after the bias
-arrives (tt / ss_cold / ff_hot). The rows
-startup and late_bias_quiet find no spike from 5 to 10 ms after the supply or the
-bias (the runs' ends) at any corner. A release before that fails: with rst_n
+arrives (tt / ss_cold / ff_hot). The rows startup and late_bias_quiet find no
+spike from 5 to 10 ms after the supply or the bias (the runs' ends) at tt, ss_cold
+and ff_hot. A release before that fails: with rst_n
 released 5 µs after the supply and win's first rising edge at 10 ms, the first
 window counts the power-up spikes (nine in the idle bench, at least N_on = 4), and
 speech and onset rise with no input, a false onset at every power-up. No bench of
